@@ -1,0 +1,114 @@
+"""signoff's post scripts: `python3 -m arimul.post ceq` (loop comes with the LDO's benches).
+
+Run by signoff after each run of a deck, from the project's root, with SIGNOFF_DIR, SIGNOFF_CORNER,
+SIGNOFF_PROCESS, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_IBIAS_SCALE set. It reads what the deck printed in
+$SIGNOFF_DIR/run.log, predicts the same figures for the run's own conditions, and prints the errors as
+`name = value`. A missing or garbled run output, environment or input is an error: exit non-zero.
+"""
+
+import argparse
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from . import predict
+from . import sizing as sizingmod
+from .errors import InputError
+from .spice import SimulationError, parse_prints
+
+CEQ_PRINTS = ("ceq_lf_pf", "fp_meas_hz")
+
+
+def relative_error_pct(measured, predicted):
+    """abs(measured - predicted) / predicted, in percent: the error is read against the prediction."""
+    if not predicted > 0:
+        raise ValueError(f"prediction {predicted!r} is not positive")
+    return 100.0 * abs(measured - predicted) / predicted
+
+
+def _env(name, kind=str):
+    raw = os.environ.get(name)
+    if raw is None or raw == "":
+        raise InputError("environment", name, "not set (run by signoff)")
+    try:
+        return kind(raw)
+    except ValueError:
+        raise InputError("environment", name, f"not a {kind.__name__}: {raw!r}") from None
+
+
+def corner_cap(limits_path, corner):
+    """The cap corner ('nom', 'high', 'low') of a named corner in the included limits file."""
+    try:
+        data = tomllib.loads(Path(limits_path).read_text())
+    except OSError as e:
+        raise InputError(limits_path, "(file)", f"cannot be read: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(limits_path, "(file)", f"not valid TOML: {e}") from None
+    for c in data.get("corner", []):
+        if c.get("name") == corner:
+            return c.get("cap", "nom")
+    raise InputError(limits_path, "corner", f"no corner named '{corner}'")
+
+
+def conditions(limits_path):
+    corner = _env("SIGNOFF_CORNER")
+    return predict.Conditions(
+        process=_env("SIGNOFF_PROCESS"), temp_c=_env("SIGNOFF_TEMP", float), vin=_env("SIGNOFF_VDD", float),
+        ibias_scale=_env("SIGNOFF_IBIAS_SCALE", float), cap_corner=corner_cap(limits_path, corner))
+
+
+def ceq_figures(measured, prediction):
+    """The ceq bench's figures against the prediction: Ceq at the measured fp/10, and fp itself."""
+    f_tenth = measured["fp_meas_hz"] / 10
+    ceq_pred = prediction.effective(f_tenth)
+    return {
+        "gm4_pred_us": prediction.gm_sense * 1e6,
+        "cx_pred_ff": prediction.cx * 1e15,
+        "cc2_pred_pf": prediction.cc2 * 1e12,
+        "ceq_pred_pf": ceq_pred * 1e12,
+        "fp_pred_hz": prediction.fp,
+        "ceq_err_pct": relative_error_pct(measured["ceq_lf_pf"] * 1e-12, ceq_pred),
+        "ceq_pole_err_pct": relative_error_pct(measured["fp_meas_hz"], prediction.fp),
+    }
+
+
+def ceq(args):
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    log = run_dir / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as e:
+        raise SimulationError(f"{log}: cannot be read: {e.strerror}") from None
+    measured = parse_prints(text, CEQ_PRINTS, source=str(log))
+    for name, value in measured.items():
+        if not value > 0:
+            raise SimulationError(f"{log}: {name} = {value}: not positive")
+    sizing = sizingmod.load(args.sizing)
+    cond = conditions(args.limits)
+    op = predict.capmult_op(sizing, cond, run_dir / "predict")
+    for name, value in ceq_figures(measured, predict.ceq_prediction(sizing, cond, op)).items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m arimul.post", description=__doc__)
+    sub = p.add_subparsers(dest="bench", required=True)
+    c = sub.add_parser("ceq", help="the capacitor multiplier's Ceq and pole against the prediction")
+    c.add_argument("--limits", default="signoff/capmult.limits.toml")
+    c.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+    c.set_defaults(func=ceq)
+    args = p.parse_args(argv)
+    try:
+        args.func(args)
+    except InputError as e:
+        print(f"arimul.post: {e}", file=sys.stderr)
+        return 2
+    except (SimulationError, ValueError) as e:
+        print(f"arimul.post: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+"""Running ngspice in batch and reading what a deck prints as `name = value`.
+
+One thread a run (OMP_NUM_THREADS=1 and num_threads), one folder a run. A run that fails, prints nothing
+or prints a value that is not a number is an error: never a zero, never a skip."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# A hang is a failure; ngspice's single-device runs here take seconds.
+RUN_TIMEOUT_S = 600
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def parse_prints(text, names, source="run.log"):
+    """The values printed as `name = value` for each of names. Every occurrence of a name must parse as a
+    number and all occurrences must agree (ngspice's meas and print may both print it)."""
+    found = {}
+    for line in text.splitlines():
+        m = LINE.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, raw = m.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SimulationError(f"{source}: {name}: not a number: {raw!r}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise SimulationError(f"{source}: {name}: not a finite number: {raw!r}")
+        if name in found and abs(found[name] - value) > 1e-6 * max(abs(value), abs(found[name])):
+            raise SimulationError(f"{source}: {name}: printed twice with different values")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimulationError(f"{source}: {', '.join(missing)}: not printed")
+    return found
+
+
+def run(deck_text, folder, names, deck_name="deck.sp"):
+    """Write the deck into folder, run ngspice there and return the named prints."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice: not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / deck_name
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                           timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice did not finish in {RUN_TIMEOUT_S} s") from None
+    log = p.stdout + p.stderr
+    (folder / (deck.stem + ".out")).write_text(log)
+    if p.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {p.returncode}: {log[-800:]}")
+    for bad in ("Error:", "error:", "could not find a valid modelname"):
+        if bad in log:
+            raise SimulationError(f"{deck}: ngspice reported: {log[log.find(bad):][:300]}")
+    return parse_prints(log, names, source=str(deck))

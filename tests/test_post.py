@@ -1,0 +1,132 @@
+"""The ceq post script: its error figures near the locked 20 %, in both orders; refused input; and the
+prediction moving the right way with the corner's IBIAS scale and cap corner (DR-3)."""
+
+import math
+import tomllib
+
+import pytest
+
+from arimul import post, predict
+from conftest import CASES, need
+
+
+@pytest.fixture
+def limit(root):
+    rows = tomllib.loads((root / "signoff/capmult.limits.toml").read_text())["spec"]
+    limits = {r["name"]: r["max"] for r in rows}
+    assert limits["ceq_err"] == limits["ceq_pole_err"]
+    return limits["ceq_err"]
+
+
+def fake_prediction(fp=1e6):
+    cc2 = 1e-12
+    return predict.CeqPrediction(kx=4.0, cc2=cc2, gm_sense=2 * math.pi * cc2 * fp, cx=0.0, fp=fp)
+
+
+def test_relative_error_just_past_the_limit_on_each_side(limit):
+    above, below = 1 + limit / 100 + 2e-4, 1 - limit / 100 - 2e-4
+    assert post.relative_error_pct(above, 1.0) > limit
+    assert post.relative_error_pct(below, 1.0) > limit
+    assert post.relative_error_pct(1 + limit / 100 - 2e-4, 1.0) < limit
+
+
+def test_relative_error_is_read_against_the_prediction(limit):
+    # measured and predicted in both orders: swapping them changes the figure, so a swap is caught
+    assert post.relative_error_pct(1.2002, 1.0) == pytest.approx(20.02)
+    assert post.relative_error_pct(1.0, 1.2002) == pytest.approx(16.681, rel=1e-4)
+
+
+def test_refuses_a_prediction_that_is_not_positive():
+    with pytest.raises(ValueError):
+        post.relative_error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("scale", [1.2002, 0.7998])
+def test_pole_error_just_past_20_percent(scale, limit):
+    p = fake_prediction()
+    f = post.ceq_figures({"fp_meas_hz": 1e6 * scale, "ceq_lf_pf": 4.0}, p)
+    assert f["ceq_pole_err_pct"] == pytest.approx(20.02, rel=1e-6) and f["ceq_pole_err_pct"] > limit
+
+
+@pytest.mark.parametrize("scale", [1.2002, 0.7998])
+def test_ceq_error_just_past_20_percent(scale, limit):
+    p = fake_prediction()
+    pred_pf = p.effective(1e5) * 1e12          # at the measured fp / 10
+    f = post.ceq_figures({"fp_meas_hz": 1e6, "ceq_lf_pf": pred_pf * scale}, p)
+    assert f["ceq_err_pct"] == pytest.approx(20.02, rel=1e-6) and f["ceq_err_pct"] > limit
+    assert f["ceq_pred_pf"] == pytest.approx(5.0 / 1.01, rel=1e-9)
+
+
+def env_for(monkeypatch, run_dir, **over):
+    values = {"SIGNOFF_DIR": str(run_dir), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27",
+              "SIGNOFF_VDD": "1.2", "SIGNOFF_IBIAS_SCALE": "1.0"} | over
+    for k, v in values.items():
+        monkeypatch.setenv(k, v)
+
+
+def test_missing_run_output_fails(tmp_path, monkeypatch, root):
+    monkeypatch.chdir(root)
+    env_for(monkeypatch, tmp_path)
+    assert post.main(["ceq"]) != 0
+
+
+@pytest.mark.parametrize("text", [
+    "ceq_lf_pf = 5.01x\nfp_meas_hz = 9.8e5\n",            # garbled number
+    "ceq_lf_pf = 5.01\n",                                   # a figure missing
+    "ceq_lf_pf = 5.01\nfp_meas_hz = 9.8e5\nfp_meas_hz = 7.1e5\n",  # printed twice, differently
+    "ceq_lf_pf = -5.01\nfp_meas_hz = 9.8e5\n",             # not positive
+    "ceq_lf_pf = nan\nfp_meas_hz = 9.8e5\n",
+])
+def test_garbled_run_output_fails(tmp_path, monkeypatch, root, text, capsys):
+    monkeypatch.chdir(root)
+    (tmp_path / "run.log").write_text(text)
+    env_for(monkeypatch, tmp_path)
+    assert post.main(["ceq"]) == 1
+    assert "_err_pct" not in capsys.readouterr().out
+
+
+def test_missing_environment_fails(tmp_path, monkeypatch, root):
+    monkeypatch.chdir(root)
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    env_for(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert post.main(["ceq"]) == 2
+
+
+def test_unknown_corner_fails(tmp_path, monkeypatch, root):
+    monkeypatch.chdir(root)
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    env_for(monkeypatch, tmp_path, SIGNOFF_CORNER="nokit_corner")
+    assert post.main(["ceq"]) == 2
+
+
+@pytest.mark.ngspice
+def test_post_on_a_recorded_run(tmp_path, monkeypatch, root, capsys):
+    need("ngspice")
+    monkeypatch.chdir(root)
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    env_for(monkeypatch, tmp_path)
+    assert post.main(["ceq"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(out) >= {"ceq_err_pct", "ceq_pole_err_pct", "fp_pred_hz", "ceq_pred_pf"}
+    assert all(float(v) >= 0 for v in out.values())
+
+
+@pytest.mark.ngspice
+def test_prediction_moves_with_ibias_scale_and_cap_corner(tmp_path, root):
+    """DR-3: IBIAS x0.8 lowers gM4 and fp; the cap-high MiM raises Ceq and lowers fp."""
+    need("ngspice")
+    from arimul import sizing
+    s = sizing.load(root / "designs/ldo.sizing.yaml")
+    base = predict.Conditions("tt", 27.0, 1.5, 1.0, "nom")
+    low_bias = predict.Conditions("tt", 27.0, 1.5, 0.8, "nom")
+    cap_high = predict.Conditions("tt", 27.0, 1.5, 1.0, "high")
+    op_base = predict.capmult_op(s, base, tmp_path / "a")
+    op_low = predict.capmult_op(s, low_bias, tmp_path / "b")
+    assert op_low.gm_sense < 0.9 * op_base.gm_sense         # weak inversion: gm nearly follows the current
+    p_base = predict.ceq_prediction(s, base, op_base)
+    p_low = predict.ceq_prediction(s, low_bias, op_low)
+    p_high = predict.ceq_prediction(s, cap_high, op_base)
+    assert p_low.fp < p_base.fp
+    assert p_high.cc2 > 1.1 * p_base.cc2 and p_high.fp < p_base.fp
+    assert p_high.effective(1e3) > p_base.effective(1e3)

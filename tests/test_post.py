@@ -87,7 +87,7 @@ def test_garbled_run_output_fails(tmp_path, monkeypatch, root, text, capsys):
 
 def test_missing_environment_fails(tmp_path, monkeypatch, root):
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
     env_for(monkeypatch, tmp_path)
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert post.main(["ceq"]) == 2
@@ -95,7 +95,7 @@ def test_missing_environment_fails(tmp_path, monkeypatch, root):
 
 def test_unknown_corner_fails(tmp_path, monkeypatch, root):
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
     env_for(monkeypatch, tmp_path, SIGNOFF_CORNER="nokit_corner")
     assert post.main(["ceq"]) == 2
 
@@ -104,7 +104,7 @@ def test_unknown_corner_fails(tmp_path, monkeypatch, root):
 def test_post_on_a_recorded_run(tmp_path, monkeypatch, root, capsys):
     need("ngspice")
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
     env_for(monkeypatch, tmp_path)
     assert post.main(["ceq"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

@@ -55,3 +55,52 @@ The bench drives N1 with a source of ac 1 at its DC and takes Y = -I / V, Ceq = 
 half of it; `ceq_lf_pf` is Ceq at fp_meas_hz / 10. The same control block (`ceq_measure.j2`) runs in
 `tests/test_measure.py` on a series RC of known pole (3.18 MHz, within 1 %) and on an ideal capacitor (its
 value within 0.1 %; the pole measure fails, and the failure is an error, not a zero).
+
+## Layout
+
+`layout/capmult.tcl` (from `arimul/templates/capmult.tcl.j2`, one procedure per group: `pair_row`, `cap`,
+`rings`, `routing`, `ports`):
+- One row of twelve single-finger pfet_01v8_lvt units from the kit's generator (W 2 um, L 1 um, 2.0 um
+  apart, drains on the left) in the order D B B A B B B B A B B D: A is M4 (units 3 and 8), B is M8, D a
+  dummy with gate, source and drain on VIN. Both centroids lie at the row's centre. Unit counts come from
+  the sizing file (M4.m, M8.m).
+- One n-well around the row with its n+ tap ring to VIN (`sky130::nwell_draw`); a p+ ring to VSS around the
+  whole cell (`sky130::subconn_guard_draw`); both with mcon and metal1 over their local interconnect.
+- Cc2 above the row. Nets: VIN on the tap ring and a metal2 track; N1 on a metal2 track, then a metal3
+  strap into the MiM's bottom plate; NB on a metal1 gate line and a metal2 track, then via2/via3 and a
+  metal4 strap into the top plate; VSS on the p+ ring. Ports labelled in the top cell: VIN (metal2), N1
+  (metal3), NB (metal4), VSS (metal1).
+- Bounding box 27.91 x 31.83 um, 899.76 um2 (signoff's `capmult.area_um2`).
+
+LVS matches 3 devices and 4 ports: signoff merges the parallel units and drops the two shorted dummies.
+
+## Sign-off
+
+`signoff run signoff/capmult.toml` within `.ci/run` on a clean clone of commit e5668a6 (2026-12-23): SIGNOFF
+PASS (rebuilt, drc, lvs, pex, spec; lock, lef, goals and faults not applicable; the lock check passed in
+the working tree beside ../shared). Figures on the extracted netlist (Magic, "c" parasitics,
+97.7 fF of wiring), VIN 1.2 V; at VIN 1.8 V they are the same to the printed digits, as every node of the
+cell is referred to VIN.
+
+| corner | temp (C) | Ceq at fp/10 (pF) | predicted (pF) | ceq_err (%) | fp (MHz) | predicted (MHz) | ceq_pole_err (%) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 5.176 | 4.950 | 4.56 | 1.061 | 1.106 | 4.07 |
+| tt | 27 | 5.282 | 4.950 | 6.71 | 0.935 | 0.973 | 3.99 |
+| tt | 85 | 5.370 | 4.950 | 8.48 | 0.861 | 0.896 | 3.93 |
+| ss | -40 | 5.704 | 5.566 | 2.47 | 0.787 | 0.817 | 3.68 |
+| ss | 27 | 5.839 | 5.566 | 4.91 | 0.698 | 0.724 | 3.62 |
+| ss | 85 | 5.936 | 5.566 | 6.65 | 0.641 | 0.665 | 3.56 |
+| ff | -40 | 4.657 | 4.369 | 6.61 | 1.375 | 1.440 | 4.54 |
+| ff | 27 | 4.748 | 4.369 | 8.69 | 1.206 | 1.262 | 4.44 |
+| ff | 85 | 4.842 | 4.369 | 10.84 | 1.118 | 1.168 | 4.34 |
+
+Worst: ceq_err 10.8 % at ff 85 C, ceq_pole_err 4.5 % at ff -40 C, against 20 %. On the schematic the same
+bench gave at most 4.7 % and 1.2 % (section above); extraction adds the rest:
+- 48.4 fF between N1 and NB, in parallel with Cc2 and so multiplied with it (about +5 % of Ceq). It is the
+  kit's Magic rule for metal4 over metal3 (84.03 aF/um2, `defaultoverlap allm4 metal4 allm3 metal3`)
+  applied over the whole MiM, where the cap's own model already holds the plate. That it double counts is
+  read from the tech file and the figure (0.084 fF/um2 over about 506 um2 gives 42.5 fF), not measured on
+  silicon or checked against another extractor; it makes the extracted Ceq high, never a figure pass.
+- 20 fF from N1 to VSS and VIN, which adds to Im(Y)/omega directly (0.4 %).
+- The extracted netlist books the n+ tap ring's area as one dummy's source junction (as = 8.12 um2); both
+  of the dummy's ends are on VIN, so the circuit does not see it.

@@ -10,7 +10,7 @@ not built yet says so, and its case stands in `signoff/pending`.
 |---|---|---|---|
 | DR-1 | the pass device cannot carry 5 mA at the follower's floor; line regulation is the tighter row | a bench figure of ng's minimum, and line and dropout at ss -40/27/85 C on the schematic (LDO benches, issue 4) | not built yet: `ldo:spec:dropout*`, `ldo:spec:line_reg*` pending |
 | DR-2 | the Iq budget was not closed at its worst corner | sizing tests just past each bound (issue 3); dc bench at ff 85 C (issue 4) | not built yet: `arimul:size:ldo`, `ldo:spec:iq*` pending. The first-cut sizes keep the error amplifier at 4.0 uA of the 5.5 uA (`tests/test_sizing.py::test_default_sizing_loads_within_the_plan`) |
-| DR-3 | the Ceq and PM predictions model another circuit than the one simulated | ceq_err and ceq_pole_err at all corners in `signoff run signoff/capmult.toml`; `tests/test_post.py::test_prediction_moves_with_ibias_scale_and_cap_corner`; `tests/test_kit.py::test_mim_against_ngspice` | the unit tests pass; the signoff figures are in `docs/capmult.md` with the run that made them. The PM half comes with the loop bench (issue 4) |
+| DR-3 | the Ceq and PM predictions model another circuit than the one simulated | ceq_err and ceq_pole_err at all corners in `signoff run signoff/capmult.toml`; `tests/test_post.py::test_prediction_moves_with_ibias_scale_and_cap_corner`; `tests/test_kit.py::test_mim_against_ngspice` | the unit tests pass; after extraction ceq_err is at most 10.8 % (ff 85 C) and ceq_pole_err at most 4.5 % (ff -40 C) against 20 %, `.ci/run` on commit e5668a6; per-corner table in `docs/capmult.md`. The PM half comes with the loop bench (issue 4) |
 | DR-4 | phase margin taken at "the" unity crossing | unit tests on a loop with three crossings (issue 3) | not built yet: `arimul:model:equations` pending |
 | DR-5 | the gm/ID tables leave the models' ranges | out-of-table look-ups refused; every size simulates (issue 3) | tables not built yet (`arimul:tables:gm_id`). The sizing file already refuses a size outside its model's range: `tests/test_sizing.py::test_native_outside_its_model_range_is_refused`, `::test_finger_just_under_042_um_is_refused` |
 | DR-6 | the datasheet and the Verilog-A model were built before anything was measured | a missing and a stale report must fail (views and datasheet) | not built yet: `arimul:datasheet:ldo`, `arimul:views:*` pending |

@@ -85,9 +85,14 @@ def test_garbled_run_output_fails(tmp_path, monkeypatch, root, text, capsys):
     assert "_err_pct" not in capsys.readouterr().out
 
 
+def recorded_run(run_dir):
+    """The recorded ceq run (tests/cases/ceq_run_tt.txt) as the run's run.log."""
+    (run_dir / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
+
+
 def test_missing_environment_fails(tmp_path, monkeypatch, root):
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
+    recorded_run(tmp_path)
     env_for(monkeypatch, tmp_path)
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert post.main(["ceq"]) == 2
@@ -95,7 +100,7 @@ def test_missing_environment_fails(tmp_path, monkeypatch, root):
 
 def test_unknown_corner_fails(tmp_path, monkeypatch, root):
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
+    recorded_run(tmp_path)
     env_for(monkeypatch, tmp_path, SIGNOFF_CORNER="nokit_corner")
     assert post.main(["ceq"]) == 2
 
@@ -104,7 +109,7 @@ def test_unknown_corner_fails(tmp_path, monkeypatch, root):
 def test_post_on_a_recorded_run(tmp_path, monkeypatch, root, capsys):
     need("ngspice")
     monkeypatch.chdir(root)
-    (tmp_path / "run.log").write_text((CASES / "ceq_run_tt.txt").read_text())
+    recorded_run(tmp_path)
     env_for(monkeypatch, tmp_path)
     assert post.main(["ceq"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

@@ -79,8 +79,8 @@ LVS matches 3 devices and 4 ports: signoff merges the parallel units and drops t
 `signoff run signoff/capmult.toml` within `.ci/run` on a clean clone of commit e5668a6 (2026-12-23): SIGNOFF
 PASS (rebuilt, drc, lvs, pex, spec; lock, lef, goals and faults not applicable; the lock check passed in
 the working tree beside ../shared). Figures on the extracted netlist (Magic, "c" parasitics,
-97.7 fF of wiring), VIN 1.2 V; at VIN 1.8 V they are the same to the printed digits, as every node of the
-cell is referred to VIN.
+97.7 fF of wiring), VIN 1.2 V. At VIN 1.8 V they differ by at most 0.01 percentage point (every node of the
+cell is referred to VIN); the worst ceq_pole_err, 4.55 %, is at VIN 1.8 V.
 
 | corner | temp (C) | Ceq at fp/10 (pF) | predicted (pF) | ceq_err (%) | fp (MHz) | predicted (MHz) | ceq_pole_err (%) |
 |---|---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ bench gave at most 4.7 % and 1.2 % (section above); extraction adds the rest:
   kit's Magic rule for metal4 over metal3 (84.03 aF/um2, `defaultoverlap allm4 metal4 allm3 metal3`)
   applied over the whole MiM, where the cap's own model already holds the plate. That it double counts is
   read from the tech file and the figure (0.084 fF/um2 over about 506 um2 gives 42.5 fF), not measured on
-  silicon or checked against another extractor; it makes the extracted Ceq high, never a figure pass.
+  silicon or checked against another extractor. It raises the extracted Ceq by about 5 %.
 - 20 fF from N1 to VSS and VIN, which adds to Im(Y)/omega directly (0.4 %).
 - The extracted netlist books the n+ tap ring's area as one dummy's source junction (as = 8.12 um2); both
   of the dummy's ends are on VIN, so the circuit does not see it.

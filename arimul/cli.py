@@ -1,4 +1,4 @@
-"""The `arimul` command line. A refused input prints the file, the field and the reason and exits 2."""
+"""The arimul command line."""
 
 import argparse
 import sys
@@ -22,6 +22,7 @@ def _render(args):
 
 
 def main(argv=None):
+    # Parse the command
     p = argparse.ArgumentParser(prog="arimul", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
     c = sub.add_parser("check", help="read a specification and report what it holds")
@@ -33,6 +34,8 @@ def main(argv=None):
     r.add_argument("--out", default=".", help="output folder (default: the project's root)")
     r.set_defaults(func=_render)
     args = p.parse_args(argv)
+
+    # Refuse bad input with status 2
     try:
         args.func(args)
     except InputError as e:

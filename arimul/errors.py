@@ -1,8 +1,8 @@
-"""The one error the tool raises for bad input: it names the file, the field and the reason."""
+"""Input errors."""
 
 
 class InputError(Exception):
-    """A refused input. The command line prints it and exits with status 2."""
+    """A refused input, named by file, field and reason."""
 
     def __init__(self, path, field, reason):
         self.path = str(path)

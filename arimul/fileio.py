@@ -1,5 +1,4 @@
-"""Writing outputs whole: a temporary file in the same folder, then a rename, so a failed run leaves the
-last good output as it was."""
+"""Atomic file writes."""
 
 import os
 import tempfile
@@ -7,6 +6,8 @@ from pathlib import Path
 
 
 def write_atomic(path, text):
+    """Write text to a temporary file beside path, then rename it over path. A failed run then leaves the
+    last good output whole."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)

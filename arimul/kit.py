@@ -1,5 +1,4 @@
-"""The process kit as it lies under $PDK_ROOT: its model library, its device names and the MiM's corner
-parameters. Nothing here is copied out of the kit; it is read where it lies."""
+"""Process kit access."""
 
 import os
 import re
@@ -50,8 +49,8 @@ def _param(text, name, path):
 
 
 def mim_parameters(kit, cap_corner):
-    """Area capacitance (F/m2) and width bias (m) of cap_mim_m3_1 at a cap corner ('nom', 'high', 'low'),
-    read from the kit's continuous/parameters_cap_*.spice with corner_factor = 1."""
+    """Area capacitance (F/m2) and width bias (m) of cap_mim_m3_1 at a cap corner ('nom', 'high', 'low').
+    They are read from the kit's continuous/parameters_cap_*.spice with corner_factor = 1."""
     if cap_corner not in CAP_CORNERS:
         raise InputError("corner", "cap", f"'{cap_corner}' is not one of {', '.join(CAP_CORNERS)}")
     path = kit_dir(kit) / CONTINUOUS / f"parameters_cap_{cap_corner}.spice"

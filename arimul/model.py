@@ -1,16 +1,16 @@
-"""The paper's equations as code, SI units ("Design of an LDO with capacitor multiplier", Journal of
-Semiconductors 31(7), 2010). Issue 2 holds the capacitor multiplier; the loop gain, damping and the choice
-of Cc (eqs. 6, 11, 12) come with the equation layer (issue 3)."""
+"""Capacitor-multiplier LDO equations."""
 
 import math
 
 
 def ceq(kx, cc, gm_sense, f, cx=0.0):
-    """Equivalent capacitance at n1, complex (F), "Design of an LDO with capacitor multiplier", eq. (2):
+    """Complex equivalent capacitance at n1 (F), SI units throughout.
+
+    "Design of an LDO with capacitor multiplier" (Journal of Semiconductors 31(7), 2010), eq. (2), gives
     Ceq = (1 + Kx) Cc / (1 + s Cc / gM), with gM the sensing diode's conductance (Rc = 1/gM).
 
-    Named extension (DR-3): Cx, the gate capacitance at the sense node, in parallel with the diode. Solving
-    the sense node with it gives Ceq = Cc ((1 + Kx) gM + s Cx) / (gM + s (Cc + Cx)), which is eq. (2) when
+    Cx is a named extension, the gate capacitance at the sense node in parallel with the diode. Solving the
+    sense node with it gives Ceq = Cc ((1 + Kx) gM + s Cx) / (gM + s (Cc + Cx)), which is eq. (2) when
     Cx = 0.
     """
     if kx < 0 or cc <= 0 or gm_sense <= 0 or cx < 0:
@@ -20,13 +20,13 @@ def ceq(kx, cc, gm_sense, f, cx=0.0):
 
 
 def ceq_effective(kx, cc, gm_sense, f, cx=0.0):
-    """Effective capacitance Im(Y)/omega (F) at n1, Y = s Ceq: the real part of eq. (2)'s Ceq. With Cx = 0
-    it is (1 + Kx) Cc / (1 + (f/fp)^2), fp = gM / (2 pi Cc)."""
+    """Effective capacitance Im(Y)/omega (F) at n1, with Y = s Ceq, which is the real part of eq. (2)'s Ceq.
+    With Cx = 0 it is (1 + Kx) Cc / (1 + (f/fp)^2), fp = gM / (2 pi Cc)."""
     return ceq(kx, cc, gm_sense, f, cx).real
 
 
 def ceq_pole_hz(cc, gm_sense, cx=0.0):
-    """The multiplier's pole fp = gM / (2 pi (Cc + Cx)) (Hz): eq. (2)'s pole with the Cx extension."""
+    """The multiplier's pole fp = gM / (2 pi (Cc + Cx)) (Hz), eq. (2)'s pole with the Cx extension."""
     if cc <= 0 or gm_sense <= 0 or cx < 0:
         raise ValueError(f"ceq_pole_hz: Cc {cc} F, gM {gm_sense} S, Cx {cx} F out of range")
     return gm_sense / (2 * math.pi * (cc + cx))

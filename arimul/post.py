@@ -1,10 +1,4 @@
-"""signoff's post scripts: `python3 -m arimul.post ceq` (loop comes with the LDO's benches).
-
-Run by signoff after each run of a deck, from the project's root, with SIGNOFF_DIR, SIGNOFF_CORNER,
-SIGNOFF_PROCESS, SIGNOFF_TEMP, SIGNOFF_VDD and SIGNOFF_IBIAS_SCALE set. It reads what the deck printed in
-$SIGNOFF_DIR/run.log, predicts the same figures for the run's own conditions, and prints the errors as
-`name = value`. A missing or garbled run output, environment or input is an error: exit non-zero.
-"""
+"""signoff post scripts."""
 
 import argparse
 import os
@@ -21,7 +15,7 @@ CEQ_PRINTS = ("ceq_lf_pf", "fp_meas_hz")
 
 
 def relative_error_pct(measured, predicted):
-    """abs(measured - predicted) / predicted, in percent: the error is read against the prediction."""
+    """abs(measured - predicted) / predicted, in percent. The error is read against the prediction."""
     if not predicted > 0:
         raise ValueError(f"prediction {predicted!r} is not positive")
     return 100.0 * abs(measured - predicted) / predicted
@@ -52,6 +46,7 @@ def corner_cap(limits_path, corner):
 
 
 def conditions(limits_path):
+    """The run's conditions from signoff's environment and the cap corner of its named corner."""
     corner = _env("SIGNOFF_CORNER")
     return predict.Conditions(
         process=_env("SIGNOFF_PROCESS"), temp_c=_env("SIGNOFF_TEMP", float), vin=_env("SIGNOFF_VDD", float),
@@ -59,7 +54,7 @@ def conditions(limits_path):
 
 
 def ceq_figures(measured, prediction):
-    """The ceq bench's figures against the prediction: Ceq at the measured fp/10, and fp itself."""
+    """The ceq bench's figures against the prediction, Ceq at the measured fp/10 and fp itself."""
     f_tenth = measured["fp_meas_hz"] / 10
     ceq_pred = prediction.effective(f_tenth)
     return {
@@ -74,6 +69,9 @@ def ceq_figures(measured, prediction):
 
 
 def ceq(args):
+    """Read the deck's prints in $SIGNOFF_DIR/run.log, predict them for the run's own conditions and print
+    the errors as `name = value`. Missing or garbled output, environment or input exits non-zero."""
+    # Read the run's prints
     run_dir = Path(_env("SIGNOFF_DIR"))
     log = run_dir / "run.log"
     try:
@@ -84,9 +82,13 @@ def ceq(args):
     for name, value in measured.items():
         if not value > 0:
             raise SimulationError(f"{log}: {name} = {value}: not positive")
+
+    # Predict for the run's conditions
     sizing = sizingmod.load(args.sizing)
     cond = conditions(args.limits)
     op = predict.capmult_op(sizing, cond, run_dir / "predict")
+
+    # Print the errors
     for name, value in ceq_figures(measured, predict.ceq_prediction(sizing, cond, op)).items():
         print(f"{name} = {value:.6g}")
 

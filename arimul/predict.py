@@ -1,8 +1,4 @@
-"""Predictions for the run's own conditions (DR-3): process, temperature, VIN, IBIAS scale and R/C corner.
-
-Until the gm/ID tables exist (issue 3), gM4 and the sense node's gate capacitance come from a single-device
-ngspice `op` of M4 and M8 at the run's process and temperature (the kit's models, one thread); Cc2 comes from
-the kit's MiM parameters at the run's cap corner."""
+"""Predictions at the run's own conditions."""
 
 from dataclasses import dataclass
 
@@ -36,7 +32,8 @@ class CapmultOp:
 
 
 def capmult_op(sizing, cond, folder):
-    """Run the single-device op for the capacitor multiplier at cond; folder is this run's own."""
+    """gM4 and M4's gate capacitance from a single-device ngspice op of M4 and M8 at cond, run in folder.
+    The op stands in for the gm/ID tables, which are not built yet."""
     env = render.environment()
     d = sizing["devices"]
     deck = env.get_template("capmult_op.sp.j2").render(
@@ -64,6 +61,7 @@ class CeqPrediction:
 
 
 def ceq_prediction(sizing, cond, op):
+    """Ceq and fp at cond, with Cc2 from the kit's MiM parameters at the run's cap corner."""
     kx = float(sizing["kx"])
     cc2 = sizingmod.cc2_nominal(sizing, cond.cap_corner)
     cx = (1 + kx) * op.cgg4

@@ -1,8 +1,4 @@
-"""The sizing file, designs/ldo.sizing.yaml: every device's model, W, L, nf and m, Kx and the bias.
-
-Until `arimul size` writes it (issue 3) the file is chosen by hand; it is read here with the same strictness
-as the specification: unknown keys, missing fields, wrong types and sizes outside a model's range are refused.
-"""
+"""Sizing file reader."""
 
 from pathlib import Path
 
@@ -12,7 +8,7 @@ from . import kit as kitmod
 from .errors import InputError
 
 DEVICE_KEYS = {"model", "w", "l", "nf", "m"}
-# Model ranges of the kit's ngspice models (architecture 4.2, DR-5): W per finger and L bounds, in metres.
+# W per finger and L bounds of the kit's models (m)
 RANGES = {
     "sky130_fd_pr__pfet_01v8_lvt": {"w_min": 0.42e-6, "l_min": 0.35e-6, "l_max": 20e-6},
     "sky130_fd_pr__nfet_01v8_lvt": {"w_min": 0.42e-6, "l_min": 0.15e-6, "l_max": 20e-6},
@@ -64,6 +60,8 @@ def _device(path, name, d, kit):
 
 
 def validate(data, path="sizing"):
+    """Check a parsed sizing as strictly as the specification and return it unchanged."""
+    # Check the top-level keys
     if not isinstance(data, dict):
         raise InputError(path, "(top)", "expected a mapping")
     known = {"block", "kit", "kx", "bias", "operating_point", "devices"}
@@ -73,6 +71,8 @@ def validate(data, path="sizing"):
     for key in known:
         if key not in data:
             raise InputError(path, key, "missing field")
+
+    # Check the kit, Kx and the bias
     kit = data["kit"]
     kitmod.kit_dir(kit, source=path)
     kx = _num(path, "kx", data["kx"])
@@ -86,6 +86,8 @@ def validate(data, path="sizing"):
             if key not in data[group]:
                 raise InputError(path, f"{group}.{key}", "missing field")
             _num(path, f"{group}.{key}", data[group][key])
+
+    # Check every device against its model
     devices = data["devices"]
     if not isinstance(devices, dict):
         raise InputError(path, "devices", "expected a mapping")
@@ -94,6 +96,8 @@ def validate(data, path="sizing"):
             raise InputError(path, f"devices.{name}", "missing field")
     for name, d in devices.items():
         _device(path, name, d, kit)
+
+    # Hold Kx to the drawn M8/M4 ratio
     m4, m8 = devices["M4"], devices["M8"]
     ratio = (m8["w"] * m8["m"] / m8["l"]) / (m4["w"] * m4["m"] / m4["l"])
     if abs(ratio - kx) > 1e-9 * kx:

@@ -1,8 +1,4 @@
-"""The regulator specification (architecture 4.1): YAML with SI values.
-
-Refused, with the file, the field and the reason: an unknown key, a missing field, a wrong type, an inverted
-range, a kit or a device that is not on this machine. Nothing is written by a refused run.
-"""
+"""Regulator specification reader."""
 
 from pathlib import Path
 
@@ -94,7 +90,7 @@ def _at(path, field, value):
 
 
 def _record(path, field, data, keys, required):
-    """A flat mapping: every key known and of its type, every required key present."""
+    """Check a flat mapping, with every key known and of its type and every required key present."""
     if not isinstance(data, dict):
         raise InputError(path, field, "expected a mapping")
     for key, value in data.items():
@@ -175,7 +171,7 @@ def _devices(path, s):
 
 
 def validate(data, path="spec"):
-    """Check a parsed specification; returns it unchanged or raises InputError."""
+    """Check a parsed specification and return it unchanged, or raise InputError naming the field."""
     _walk(path, "", data, SCHEMA)
     _ranges(path, data)
     _devices(path, data)

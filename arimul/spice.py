@@ -1,7 +1,4 @@
-"""Running ngspice in batch and reading what a deck prints as `name = value`.
-
-One thread a run (OMP_NUM_THREADS=1 and num_threads), one folder a run. A run that fails, prints nothing
-or prints a value that is not a number is an error: never a zero, never a skip."""
+"""Batch ngspice runs."""
 
 import os
 import re
@@ -10,7 +7,7 @@ import subprocess
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# A hang is a failure; ngspice's single-device runs here take seconds.
+# Treat a hang as a failure. The single-device runs here take seconds.
 RUN_TIMEOUT_S = 600
 
 
@@ -19,8 +16,8 @@ class SimulationError(RuntimeError):
 
 
 def parse_prints(text, names, source="run.log"):
-    """The values printed as `name = value` for each of names. Every occurrence of a name must parse as a
-    number and all occurrences must agree (ngspice's meas and print may both print it)."""
+    """The values printed as `name = value` for each of names. A missing or garbled value is an error,
+    never a zero. Every occurrence of a name must agree, because meas and print can both print it."""
     found = {}
     for line in text.splitlines():
         m = LINE.match(line)
@@ -43,19 +40,23 @@ def parse_prints(text, names, source="run.log"):
 
 
 def run(deck_text, folder, names, deck_name="deck.sp"):
-    """Write the deck into folder, run ngspice there and return the named prints."""
+    """Write the deck into folder, run ngspice there on one thread and return the named prints."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice: not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / deck_name
     deck.write_text(deck_text)
+
+    # Run on one thread
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
                            timeout=RUN_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice did not finish in {RUN_TIMEOUT_S} s") from None
+
+    # Keep the log and refuse a failed run
     log = p.stdout + p.stderr
     (folder / (deck.stem + ".out")).write_text(log)
     if p.returncode != 0:

@@ -1,3 +1,5 @@
+"""Shared test fixtures."""
+
 import shutil
 from pathlib import Path
 
@@ -13,5 +15,5 @@ def root():
 
 
 def need(tool):
-    """A test that needs a tool fails when the tool is missing: a missing tool is never a pass or a skip."""
+    """Fail when a tool is missing, because a missing tool must never pass or skip a test."""
     assert shutil.which(tool), f"{tool} is not on PATH; this test cannot run without it"

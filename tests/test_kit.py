@@ -1,4 +1,4 @@
-"""The MiM's capacitance at each cap corner, read from the kit, against an ngspice run (second simulation)."""
+"""MiM capacitance tests."""
 
 import math
 
@@ -28,6 +28,7 @@ def test_unknown_cap_corner_and_kit_are_refused():
 @pytest.mark.ngspice
 @pytest.mark.parametrize("section,cap", [("tt", "nom"), ("hh", "high"), ("ll", "low")])
 def test_mim_against_ngspice(tmp_path, section, cap):
+    # Measure the MiM in ngspice at the matching corner
     need("ngspice")
     deck = f"""* MiM capacitance at {section}
 .lib {kit.model_lib('sky130A')} {section}
@@ -41,5 +42,7 @@ print c_f
 .end
 """
     c = spice.run(deck, tmp_path, ("c_f",))["c_f"]
+
+    # Compare with the kit's parameters
     assert kit.mim_capacitance("sky130A", W, L, cap) == pytest.approx(c, rel=2e-3)
     assert not math.isclose(c, 0.0)

@@ -1,4 +1,4 @@
-"""Eq. (2) of "Design of an LDO with capacitor multiplier" against hand calculations."""
+"""Tests of eq. (2), "Design of an LDO with capacitor multiplier"."""
 
 import math
 
@@ -32,7 +32,7 @@ def test_cx_extension_by_hand():
     assert fp == pytest.approx(1.273240e6, rel=1e-6)
     c = model.ceq(KX, CC, GM, fp, cx)
     assert c.real == pytest.approx(2.6e-12, rel=1e-9) and c.imag == pytest.approx(-2.4e-12, rel=1e-9)
-    # far above the pole the multiplier is gone: Cc in series with Cx
+    # Far above the pole only Cc in series with Cx is left
     assert model.ceq(KX, CC, GM, 1e12, cx).real == pytest.approx(0.2e-12, rel=1e-4)
 
 

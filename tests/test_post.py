@@ -1,5 +1,4 @@
-"""The ceq post script: its error figures near the locked 20 %, in both orders; refused input; and the
-prediction moving the right way with the corner's IBIAS scale and cap corner (DR-3)."""
+"""ceq post script tests."""
 
 import math
 import tomllib
@@ -31,7 +30,7 @@ def test_relative_error_just_past_the_limit_on_each_side(limit):
 
 
 def test_relative_error_is_read_against_the_prediction(limit):
-    # measured and predicted in both orders: swapping them changes the figure, so a swap is caught
+    # Swap measured and predicted, which must change the figure
     assert post.relative_error_pct(1.2002, 1.0) == pytest.approx(20.02)
     assert post.relative_error_pct(1.0, 1.2002) == pytest.approx(16.681, rel=1e-4)
 
@@ -119,16 +118,20 @@ def test_post_on_a_recorded_run(tmp_path, monkeypatch, root, capsys):
 
 @pytest.mark.ngspice
 def test_prediction_moves_with_ibias_scale_and_cap_corner(tmp_path, root):
-    """DR-3: IBIAS x0.8 lowers gM4 and fp; the cap-high MiM raises Ceq and lowers fp."""
+    """IBIAS x0.8 lowers gM4 and fp, and the cap-high MiM raises Ceq and lowers fp."""
     need("ngspice")
     from arimul import sizing
     s = sizing.load(root / "designs/ldo.sizing.yaml")
+
+    # Run the op at three conditions
     base = predict.Conditions("tt", 27.0, 1.5, 1.0, "nom")
     low_bias = predict.Conditions("tt", 27.0, 1.5, 0.8, "nom")
     cap_high = predict.Conditions("tt", 27.0, 1.5, 1.0, "high")
     op_base = predict.capmult_op(s, base, tmp_path / "a")
     op_low = predict.capmult_op(s, low_bias, tmp_path / "b")
-    assert op_low.gm_sense < 0.9 * op_base.gm_sense         # weak inversion: gm nearly follows the current
+    assert op_low.gm_sense < 0.9 * op_base.gm_sense         # weak inversion, gm nearly follows the current
+
+    # Compare the predictions
     p_base = predict.ceq_prediction(s, base, op_base)
     p_low = predict.ceq_prediction(s, low_bias, op_low)
     p_high = predict.ceq_prediction(s, cap_high, op_base)

@@ -1,4 +1,4 @@
-"""The hand-chosen sizing of the test cell: read strictly; Kx and Cc2 agree with the drawn devices."""
+"""Sizing file tests."""
 
 import pytest
 import yaml
@@ -14,9 +14,10 @@ def good(root):
 
 def test_default_sizing_loads_within_the_plan(root):
     s = sizing.load(root / "designs/ldo.sizing.yaml")
-    assert 3 <= s["kx"] <= 5                                   # issue 2: Kx 3 to 5
-    assert 0.5e-12 <= sizing.cc2_nominal(s) <= 2e-12           # Cc2 about 0.5 to 2 pF
-    # (1 + Kx) times the tail (2 x the diode current) within the 5.5 uA of mirrored current (architecture 2.3)
+    assert 3 <= s["kx"] <= 5
+    assert 0.5e-12 <= sizing.cc2_nominal(s) <= 2e-12
+
+    # Keep the amplifier, (1 + Kx) times a tail of two diode currents, within 5.5 uA of mirrored current
     assert (1 + s["kx"]) * 2 * s["bias"]["i_m4_a"] <= 5.5e-6
 
 

@@ -1,4 +1,4 @@
-"""The specification: its limits equal the locked table; bad input is refused naming file, field, reason."""
+"""Specification tests."""
 
 import copy
 import tomllib

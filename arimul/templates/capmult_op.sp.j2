@@ -1,5 +1,5 @@
-* arimul predict: single-device operating point of the capacitor multiplier's M4 and M8 at {{ process }}, {{ temp_c }} C, VIN {{ vin }} V
-* M4 carries the diode current {{ i_m4|sci }} A drawn by an ideal sink; M8's drain sits at {{ v_n1 }} V, as in the ceq bench.
+* Capacitor-multiplier operating point at {{ process }}, {{ temp_c }} C, VIN {{ vin }} V
+* M4 carries {{ i_m4|sci }} A from an ideal sink and M8's drain sits at {{ v_n1 }} V, as in the ceq bench.
 .lib {{ model_lib }} {{ process }}
 .temp {{ temp_c }}
 vin vin 0 {{ vin }}

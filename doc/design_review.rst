@@ -1,0 +1,185 @@
+Design review table
+===================
+
+You find here every case that the design reviews raised against the LDO and its test cell, one row each,
+with its severity, its fix and the test or run that covers it. Where the part is not built yet, the result
+names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - result so far
+   * - DR-1
+     - At ss, VIN 1.2 V and 5 mA, a native follower alone leaves the pass gate (ng) 0.19 to 0.44 V above
+       VSS (-40 to 85 C). At L 1.0 um the pass device then carries only 0.17 to 0.34 mA per 100 um, so W
+       would grow to 1,500 to 3,000 um and leak more at ff 85 C than the divider sinks. Line regulation
+       allows 3 mV over 0.6 V against the 10 mV of the dropout definition, which makes it the tighter row.
+     - high
+     - The buffer's sink pulls ng to within 50 mV of VSS in dropout (class AB). The pass device is L
+       1.0 um and W 800 to 1,000 um, sized so that VOUT at VIN 1.2 V stays within 2 mV of VOUT at 1.8 V at
+       5 mA and every ss temperature, with n1 at least 0.1 V above its floor.
+     - A testbench figure of ng's minimum, and line regulation and dropout at ss -40, 27 and 85 C on the
+       schematic.
+     - Not built yet (``ldo:spec:dropout*``, ``ldo:spec:line_reg*``).
+   * - DR-2
+     - At ff, 85 C, VIN 1.8 V and no load, IBIAS x1.2 turns 7.0 uA of mirrored current into 8.4 uA, and the
+       divider at R low draws 1.2 uA. A pass off current of 2 to 3 uA lifts VOUT, and the total passes the
+       10 uA limit.
+     - high
+     - The budget is closed at ff 85 C, 1.8 V. Mirrored currents are at most 5.5 uA nominal, and the pass
+       off current is at most half the divider current. ``arimul size`` refuses a sizing past either bound.
+     - Sizing tests just past each bound, and a dc testbench at ff 85 C.
+     - Not built yet (``arimul:size:ldo``, ``ldo:spec:iq*``). The first-cut sizes keep the error amplifier
+       at 4.0 uA of the 5.5 uA
+       (``tests/test_sizing.py::test_default_sizing_loads_within_the_plan``).
+   * - DR-3
+     - At ss, gM4 x0.8 from IBIAS and the MiM at +11 % put the measured pole at 0.72 of a nominal
+       prediction, an error of 28 % against 20 %. The sense node's gate capacitance, (1 + Kx) Cgs4, lowers
+       fp by a further 6 to 33 %, and eq. (6) leaves out the divider ratio beta = 0.6.
+     - high
+     - Every prediction uses the run's process, temperature, VIN, IBIAS scale and R/C corner. Cx enters as
+       a named extension of eq. (2), and beta enters the loop gain.
+     - ``ceq_err`` and ``ceq_pole_err`` at all corners in ``signoff run signoff/capmult.toml``,
+       ``tests/test_post.py::test_prediction_moves_with_ibias_scale_and_cap_corner`` and
+       ``tests/test_kit.py::test_mim_against_ngspice``.
+     - The unit tests pass. After extraction ``ceq_err`` is at most 10.8 % (ff 85 C) and ``ceq_pole_err``
+       at most 4.5 % (ff -40 C) against 20 %, from ``.ci/run`` on commit e5668a6. The per-corner table is
+       in ``doc/capmult.md``. The PM half comes with the loop testbench and is not built yet
+       (``ldo:spec:pm_light_err*``, ``ldo:spec:pm_heavy_err*``).
+   * - DR-4
+     - Cc2 at a tenth lowers zeta about threefold and raises the PM at the first unity crossing, while the
+       peak can add later crossings at low phase. Taking PM at "the" crossing passes the fault and misses a
+       real instability.
+     - high
+     - PM is the least over all crossings and is reported with the gain margin and the number of
+       crossings, in the model and in the testbench's measure. The fault is predicted before its entry is
+       written, and a fault that fails nothing is listed as a miss, never forced.
+     - Unit tests on a loop with three crossings, once with the worst first and once with the worst last.
+     - Not built yet (``arimul:model:equations``).
+   * - DR-5
+     - The native follower sits at VGS -0.03 to -0.42 V and VSB 0.3 to 1.6 V. A table of VGS 0 to 1.8 V
+       and VSB 0 and 0.4 V clamps silently and sizes the pass device at about half the width it needs.
+       nfet_03v3_nvt has models only for L 0.5 to 0.9 um, and nfet_01v8_lvt only for W of 0.42 um a finger
+       or more.
+     - high
+     - Each device is swept inside its model's range (the native at VGS -0.8 to 1.8 V and VSB 0 to
+       1.8 V), with interpolation in VDS too. A look-up outside the table is refused, naming the device,
+       the quantity and the bound.
+     - A test that an out-of-table look-up fails, and a test that every size in the sizing file simulates.
+     - Tables not built yet (``arimul:tables:gm_id``). The sizing file already refuses a size outside its
+       model's range (``tests/test_sizing.py::test_native_outside_its_model_range_is_refused``,
+       ``::test_finger_just_under_042_um_is_refused``).
+   * - DR-6
+     - On a fresh CI clone no report.json exists when make reaches the views, so CI fails, or a committed
+       datasheet shows the figures of an older commit.
+     - medium
+     - The views and the datasheet are file targets on ``build/signoff/ldo/report.json``, made after
+       ``signoff run``. A missing report, or one whose commit is not HEAD, is refused, and failed and
+       pending rows are printed as unmet.
+     - One test with the report missing and one with it stale. Both must fail.
+     - Not built yet (``arimul:datasheet:ldo``, ``arimul:views:ldo_symbol``,
+       ``arimul:views:ldo_verilog_a``).
+   * - DR-7
+     - A falling trip of 1.10 V keeps the LDO on below its input range (VOUT about 0.9 V at 5 mA). The
+       disabled LDO's off current, 0.7 to 3 uA at ff 85 C, was missing from the 100 nA leakage row.
+       Charging 1 uF to 1.0 V from 4.7 uF drops VIN by 0.21 V, more than 100 mV of hysteresis, so EN
+       chatters.
+     - medium
+     - The falling trip is 1.20 to 1.30 V, the rising trip 1.40 to 1.55 V, and the hysteresis above
+       CL VOUT / Cstore + 50 mV. Cstore and the harvester's current become specification fields, and the
+       leakage row counts the disabled LDO.
+     - A hand-over testbench of the start-up block, with VIN as the storage capacitor fed by a current
+       source.
+     - Not built yet (``startup:*``).
+   * - DR-8
+     - The CI budget counted about a third of the simulations. A full sign-off of the LDO is about 270
+       runs, plus two faults that re-extract and re-simulate. A load step "and back" would run for
+       milliseconds, because 11 uA discharges 1 uF at 11 mV/ms.
+     - medium
+     - Each load step runs a fixed window after each edge, and accuracy's 40 samples run at tt 27 C only.
+       CI prints each stage's time, and the budget is set from report.json on 2 cores.
+     - Stage times printed by CI from the first build on.
+     - ``make test`` records each stage's wall time (``tools/stage``) and prints them last, and
+       ``.ci/run`` prints the total. Each stage also prints a line when it starts and when it ends.
+   * - R2-1
+     - With k = gmp Kx Cc ro1 / CL, the second pole over the unity-gain frequency goes as
+       (1 + k)^2 / k, which is 17 at k = 1/15 and at k = 15 but 4 at k = 1. A loop with 52 deg at both ends
+       of the load range can have about 27 deg at some hundred uA.
+     - high
+     - The model and a ``loop_sweep`` testbench sweep the load from 10 uA to 5 mA at five or more points a
+       decade. The locked binding row ``pm_sweep`` holds the least PM over the sweep to 45 deg or more.
+     - Row ``pm_sweep`` on the schematic, then after extraction.
+     - Not built yet (``ldo:spec:pm_sweep*``, ``arimul:review:pm_load_sweep``).
+   * - R2-2
+     - The probe at VSNS leaves the minor loop through Cc closed. With right-half-plane poles in the minor
+       loop, T = 0.1 w0 / (s (1 - 0.2 s/w0 + s^2/w0^2)) crosses once at about 91 deg, yet the LDO
+       oscillates. A 5 mA step at 100 kHz moves 1 uF by only 8 mV, so a large step does not show it.
+     - high
+     - A second probe at the pass gate on the schematic, which cuts both loops, and an own binding ringing
+       row after a small load step at each tested load.
+     - The ringing row and the pass-gate probe.
+     - Not built yet (``arimul:review:minor_loop``).
+   * - R2-3
+     - At ff 85 C, VIN 1.55 V, with its gate at VIN, the disabled pass device (W 800 to 1,000 um, L 1 um)
+       leaks about ten times the 100 nA allowed for the start-up block and the disabled LDO together.
+     - medium
+     - The disabled current, LDO included, becomes a sizing limit (100 nA over the corners). It is met by
+       another off structure (the pass gate above VIN when off, or a low-leakage series switch), with
+       dropout checked again. Otherwise the stretch row stands unmet with its best figure.
+     - The start-up block's leakage row. The run so far is a single-device op of pfet_01v8_lvt at L 1 um
+       and W 800 and 1,000 um, gate and source at VIN, drain at 0 V and 1.0 V (2026-12-23).
+     - The case holds and is worse than first stated. At ff 85 C and VIN 1.55 V (the highest held-off VIN)
+       the leakage is 0.86 and 1.07 uA. At VIN 1.8 V it is 0.92 and 1.15 uA (drain 0 V), and 0.67 and
+       0.84 uA (drain 1.0 V). At tt 27 C it is 2 to 4 nA. The fix is not built yet
+       (``arimul:review:disabled_leakage``, ``startup:*``).
+   * - R3-1
+     - At tt 27 C with Kx 4, Cc2 1 pF, gm2 10.1 uS, gM3 5.5 uS and ro1 2.4 Mohm, the least PM over the
+       load sweep is 16 deg with Cc 3 pF, 19 deg with 5 pF and 29 deg with 12 pF (eq. (12)), lowest at
+       5 mA. Above k = 1 the unity-gain frequency beta gm2 / (2 pi Kx Cc) meets the pair left by eq. (10)
+       at sqrt(Kx gMp gM3 / (C1 CL)), about 48 and 51 kHz at 5 mA. Line regulation also needs an amplifier
+       gain Kx gm2 ro1 of about 330, because the pass gate follows VIN, against 97 in the first sizing.
+     - high
+     - Sizing chooses Kx, Cc, Cc2, the pair's gm/ID and ro1 by the model's least PM over the load sweep at
+       every corner, with the gain that line regulation needs (a longer L at n1, or a lower gm2 / gM3).
+       Eq. (12)'s Cc is computed and printed as the paper's choice, not used as the answer. A nodal
+       small-signal model gave 45 to 79 deg at every corner with ro1 doubled, Kx 2, Cc about 24 pF (about
+       12,000 um2 of MiM) and Cc2 0.25 to 0.5 pF.
+     - ``pm_sweep`` and ``pm_heavy`` on the schematic, and the model's least PM against the testbench.
+     - Not built yet. Its parts come with the stability work (``arimul:size:ldo``,
+       ``ldo:spec:pm_sweep*``, ``ldo:spec:pm_heavy*``).
+   * - R3-2
+     - With the mended sizing at 5 mA, PM is 69 deg at the VSNS probe and the gain margin is over 9 dB, yet
+       the least-damped closed-loop pair has zeta 0.17 at 93 kHz (0.22 at ss, 0.15 at ff), a half-period
+       decay of 0.58. The ringing row then fails while the PM rows pass.
+     - medium
+     - No change to the row. It is kept because a pair at zeta 0.17 rings, and it holds the ringing at
+       VOUT to what a 45 deg two-pole loop gives. The ratio is defined exactly as successive extrema of opposite
+       sign about the settled value (an ideal zeta 0.42 network gives 0.232 in ngspice), and the model
+       predicts the least-damped pair so that sizing can aim at it. Where no sizing meets the row after
+       three recorded attempts, it stands unmet with its best figure.
+     - The ringing row and its check on ideal networks.
+     - Not built yet. Its parts come with the stability work (``arimul:review:minor_loop``).
+   * - R3-3
+     - At 10 uA every closed-loop pole is real (PM 80 to 86 deg), so a load step gives one extremum and no
+       second. The ringing measure fails and signoff voids the run.
+     - low
+     - The figure is 0 when the second extremum lies below a floor tied to the first. The measure is
+       listed in the testbench's ``may_fail`` only where a search expects it.
+     - The ringing row's check on an overdamped ideal network.
+     - Not built yet. Its parts come with the stability work (``arimul:review:minor_loop``).
+   * - R3-4
+     - The CI budget leaves out the load sweep and the ringing transients. 27 points x 14 loads x (op and
+       2 ac) is over 1,100 analyses, and ringing at every tested load is up to 378 transients, some over
+       1 ms.
+     - medium
+     - One corner of each is timed before its rows are written. The ringing row runs at 10 uA, at the load
+       of least predicted damping and at 5 mA only. CI prints each stage's time.
+     - Stage times printed by CI.
+     - Not built yet. Its parts come with the stability work (``ldo:spec:pm_sweep*``,
+       ``arimul:review:minor_loop``). The stage times are printed already, as for DR-8.

@@ -1,43 +1,52 @@
 # Arimul
 
-Arimul is a Python sizing tool: a regulator specification in YAML goes in; a sized, drawn, extracted and
-characterised block on SKY130 comes out, every part built by make. Its first block is a capacitor-multiplier
-LDO for an energy-harvesting tile (VIN 1.2 to 1.8 V, VOUT 1.0 V, 10 uA to 5 mA, 1 uF), after "Design of an
-LDO with capacitor multiplier", Journal of Semiconductors 31(7), 2010. Built so far: the capacitor-multiplier
-test cell (the LDO's Cc2 multiplier, device for device), from specification to sign-off. What is not built or
-not met yet is listed, a row each, in `signoff/pending`.
+Arimul is a Python sizing tool. You give it a regulator specification in YAML, and it gives back a sized,
+drawn, extracted and characterised block on SKY130, with every part built by make. Its first block is a
+capacitor-multiplier LDO for an energy-harvesting tile (VIN 1.2 to 1.8 V, VOUT 1.0 V, 10 uA to 5 mA, 1 uF),
+after "Design of an LDO with capacitor multiplier", Journal of Semiconductors 31(7), 2010. The package works
+in SI units throughout.
+
+So far the capacitor-multiplier test cell is built, from specification to sign-off. It is the LDO's Cc2
+multiplier, device for device, and `doc/capmult.md` describes it. Everything that is not built or not met
+yet is listed, a row each, in `signoff/pending`.
 
 ## Set-up and use
 
-On a fresh machine, from the project's root:
+On a fresh machine, run from the project's root:
 
     make         # the main job on specs/ldo.yaml: .venv with the package, render, layout, signoff run
     make test    # the same prerequisites, the tests, every signoff configuration, the pending list
 
-`make` creates `.venv` and installs the package there (`.venv/bin/arimul`). Other targets: `make render`
-(a fresh render into `build/render/`), `make views` (renews the committed netlists, benches and layout
-scripts from it), `make gds` (runs Magic on the layout scripts into `build/gds/`).
+`make` creates `.venv` and installs the package there (`.venv/bin/arimul`). Each build stage prints a line
+when it starts and when it ends, and `make test` prints every stage's time at the end. You can also run
+these targets:
 
-## What the project needs on the machine
+| target | what it does |
+|---|---|
+| `make render` | renders afresh into `build/render/` |
+| `make views` | renews the committed netlists, testbenches and layout scripts from that render |
+| `make gds` | runs Magic on the layout scripts into `build/gds/` |
+| `make pytest` | runs the tests and prints each test's name and result |
 
-- Python 3.11 or newer; the package's own dependencies (Jinja2, PyYAML, NumPy, pytest) come from PyPI.
-- ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
-- `signoff`, the machine's sign-off command. It is the project's sign-off: DRC, LVS, extraction and the
-  specification table over corners are judged by it, not by the project's own code. Only a last line of
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and is not
-  signed off.
+## What the machine needs
+
+- Python 3.11 or newer. The package's own dependencies (Jinja2, PyYAML, NumPy, pytest) come from PyPI.
+- ngspice, Magic, Netgen and KLayout, and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
+- `signoff`, the machine's sign-off command. DRC, LVS, extraction and the specification table over
+  corners are judged by it, not by the project's own code. Only a last line of `SIGNOFF PASS` is signed
+  off. `SIGNOFF OPEN` means that what failed is on the pending list, and it is not signed off.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `specs/ldo.yaml` | the specification; its limits equal the locked `signoff/ldo.limits.toml` |
-| `designs/ldo.sizing.yaml` | device sizes (chosen by hand until `arimul size` exists) |
-| `arimul/` | the package: `spec`, `sizing`, `kit`, `model` (the paper's equations), `predict`, `post`, `render` |
-| `arimul/templates/` | Jinja2 templates of the netlists, benches and Magic layout scripts |
-| `netlist/`, `benches/`, `layout/` | rendered views, committed, first line naming the generator |
+| `specs/ldo.yaml` | the specification, whose limits equal the locked `signoff/ldo.limits.toml` |
+| `designs/ldo.sizing.yaml` | device sizes, chosen by hand until `arimul size` exists |
+| `arimul/` | the package (`spec`, `sizing`, `kit`, `model` with the paper's equations, `predict`, `post`, `render`) |
+| `arimul/templates/` | Jinja2 templates of the netlists, testbenches and Magic layout scripts |
+| `netlist/`, `benches/`, `layout/` | rendered views, committed, each with a first line that names its generator |
 | `signoff/` | signoff configurations, the locked limits files and the pending list |
-| `docs/` | the design notes and the project's review table (`docs/design-review.md`) |
-| `tests/` | pytest; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `doc/` | the design notes (`doc/capmult.md`) and the design review table (`doc/design_review.rst`) |
+| `tests/` | pytest, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 
-`.ci/run` is what CI runs on a fresh clone: it installs what it uses and calls `make test`.
+`.ci/run` is what CI runs on a fresh clone. It installs what it uses and calls `make test`.

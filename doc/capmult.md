@@ -134,3 +134,36 @@ the rest:
 - 20 fF from N1 to VSS and VIN adds to Im(Y)/omega directly (0.4 %).
 - The extracted netlist books the n+ tap ring's area as one dummy's source junction (as = 8.12 um2). Both
   of the dummy's ends are on VIN, so the circuit does not see it.
+
+## Crossings
+
+The three sign-off corners pair each process with its own R/C and IBIAS extreme. The crossings pair them the
+other way, and add the skewed processes. They are run once, outside CI, with their own configuration:
+
+    make render gds
+    signoff run signoff/crossings/capmult.toml --only spec -v
+
+The configuration has no locked limits file, because signoff would add the locked corners and rows to its
+own, so a whole run of it fails the lock check. Its rows copy ceq_err and ceq_pole_err with their limits
+unchanged. signoff refuses an analog configuration without a typical corner, so a tt corner is included.
+Each crossing runs at -40, 27 and 85 C and at VIN 1.2 and 1.8 V, on the extracted netlist.
+
+The run on commit e025892 (sizes as in the table above, 2026-12-23) ended in SIGNOFF PARTIAL with spec
+passing, 42 runs. VIN 1.8 V gives the VIN 1.2 V figures within 0.02 percentage point, so one column stands
+for both.
+
+| crossing | IBIAS | ceq_err at -40 / 27 / 85 C (%) | ceq_pole_err at -40 / 27 / 85 C (%) |
+|---|---|---|---|
+| ss, R/C low | x1.2 | 3.56 / 5.68 / 7.21 | 4.52 / 4.42 / 4.35 |
+| ff, R/C high | x0.8 | 5.98 / 8.36 / 10.78 | 3.68 / 3.64 / 3.57 |
+| sf, R/C high | x0.8 | 1.28 / 3.92 / 5.71 | 3.69 / 3.61 / 3.56 |
+| sf, R/C low | x1.2 | 2.50 / 4.81 / 6.38 | 4.53 / 4.45 / 4.38 |
+| fs, R/C high | x0.8 | 7.13 / 9.70 / 12.73 | 3.68 / 3.61 / 3.55 |
+| fs, R/C low | x1.2 | 7.62 / 9.86 / 12.61 | 4.49 / 4.40 / 4.32 |
+
+The worst figures are ceq_err 12.7 % (fs, R/C high, IBIAS x0.8, 85 C) and ceq_pole_err 4.5 % (sf, R/C
+low, IBIAS x1.2, -40 C), against 20 %. Note that fs is the fastest corner for this all-PMOS cell, because
+the kit's fs moves pfet_01v8_lvt further than ff does. About 7.7 points of the worst ceq_err come from the
+mirror: at fs 85 C, M4's VSD (its VSG, 0.17 V) is far below M8's 0.6 V, so gm8 / (gm4 + gds4) is 4.38
+instead of Kx = 4. About 5 points come from the extraction's metal4-over-metal3 overlap described above.
+The schematic gave at most 7.8 % and 1.2 % over the same crossings.

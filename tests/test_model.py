@@ -356,8 +356,6 @@ def test_loop_parameters_need_every_paper_field():
         model.LoopParameters(gm2=25e-6, ro1=1e8, c1=1e-12, gmp=40e-3, rl=100, cl=1e-6, cc=10e-12, gm3=10e-6)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="LoopParameters accepts gm_dyn >= g_ng, which its docstring rules out")
 def test_loop_parameters_refuse_dynamic_bias_past_g_ng():
     print("LoopParameters: gm_dyn just above g_ng is refused")
     with pytest.raises(ValueError):
@@ -371,8 +369,6 @@ def test_mim_area_saved_by_hand():
     assert model.mim_area_saved(4, 10e-12, 0.5e-12, 2e-3) == pytest.approx(1.6e-8, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="damping, cc_for_damping and mim_area_saved return a number for NaN or negative input")
 @pytest.mark.parametrize("call", [
     lambda: model.damping(math.nan, 1e-12, 1e-6, 4, 40e-3, 10e-12),
     lambda: model.cc_for_damping(10e-6, math.nan, 1e-6, 4, 40e-3),

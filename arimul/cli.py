@@ -7,6 +7,7 @@ from .errors import InputError
 
 DEFAULT_SPEC = "specs/ldo.yaml"
 DEFAULT_SIZING = "designs/ldo.sizing.yaml"
+DEFAULT_TABLES = "build/lut"
 
 
 def _check(args):
@@ -21,6 +22,43 @@ def _render(args):
         print(f"wrote {path}")
 
 
+def _lut(args):
+    from . import lut
+    forwarded = ["--out", args.out, "--kit", args.kit]
+    if args.workers:
+        forwarded += ["--workers", str(args.workers)]
+    status = lut.main(forwarded)
+    if status:
+        raise SystemExit(status)
+
+
+def _size(args):
+    from . import size
+    try:
+        sizing = size.size(args.spec, args.tables, workers=args.workers)
+    except size.Refused as e:
+        raise InputError(args.spec, "sizing", str(e)) from None
+    size.write(sizing, args.out, args.spec, args.tables)
+    print(f"wrote {args.out}")
+
+
+def _predict(args):
+    from . import sizing as sizingmod
+    from . import size
+    from . import spec as specmod
+    spec = specmod.load(args.spec)
+    sizing = sizingmod.load(args.sizing)
+    try:
+        figures = size.point_prediction(spec, sizing, args.tables, args.corner, args.temp, args.vin, args.load)
+    except size.Refused as e:
+        raise InputError(args.sizing, "prediction", str(e)) from None
+    print(f"{args.corner}, {args.temp:g} C, VIN {args.vin:g} V, load {args.load:g} A")
+    for name in ("pm_deg", "gm_db", "crossings", "ugf_hz", "zeta", "f_pair_hz", "ceq_pf", "p1_hz", "p2_hz",
+                 "zero_hz", "pm_eq6_deg", "vout_v"):
+        value = figures[name]
+        print(f"{name} = {'none' if value is None else f'{value:.6g}'}")
+
+
 def main(argv=None):
     # Parse the command
     p = argparse.ArgumentParser(prog="arimul", description=__doc__)
@@ -33,6 +71,26 @@ def main(argv=None):
     r.add_argument("--sizing", default=DEFAULT_SIZING)
     r.add_argument("--out", default=".", help="output folder (default: the project's root)")
     r.set_defaults(func=_render)
+    t = sub.add_parser("lut", help="make the gm/ID tables")
+    t.add_argument("--out", default=DEFAULT_TABLES)
+    t.add_argument("--kit", default="sky130A")
+    t.add_argument("--workers", type=int, default=0)
+    t.set_defaults(func=_lut)
+    s = sub.add_parser("size", help="size the LDO of a specification and write the sizing file")
+    s.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    s.add_argument("--tables", default=DEFAULT_TABLES)
+    s.add_argument("--out", default="build/size/ldo.sizing.yaml")
+    s.add_argument("--workers", type=int, default=0)
+    s.set_defaults(func=_size)
+    q = sub.add_parser("predict", help="the model's phase margin, gain margin and Ceq at one condition")
+    q.add_argument("--spec", default=DEFAULT_SPEC)
+    q.add_argument("--sizing", default=DEFAULT_SIZING)
+    q.add_argument("--tables", default=DEFAULT_TABLES)
+    q.add_argument("--corner", required=True)
+    q.add_argument("--temp", type=float, required=True)
+    q.add_argument("--vin", type=float, required=True)
+    q.add_argument("--load", type=float, required=True, help="load current (A)")
+    q.set_defaults(func=_predict)
     args = p.parse_args(argv)
 
     # Refuse bad input with status 2

@@ -65,3 +65,31 @@ def mim_capacitance(kit, w, l, cap_corner="nom", m=1):
     C = Ca (w + dW) (l + dW), times m."""
     ca, dw = mim_parameters(kit, cap_corner)
     return m * ca * (w + dw) * (l + dw)
+
+
+def _res_parameters(kit, res_corner):
+    if res_corner not in CAP_CORNERS:
+        raise InputError("corner", "res", f"'{res_corner}' is not one of {', '.join(CAP_CORNERS)}")
+    path = kit_dir(kit) / CONTINUOUS / f"parameters_res_{res_corner}.spice"
+    text = path.read_text()
+    return {name: _param(text, name, path)
+            for name in ("sw_sky130_fd_pr__res_xhigh_po_rs", "sw_poly_head_res")}
+
+
+def xhigh_po_resistance(kit, w, l, res_corner="nom", temp_c=27.0):
+    """Resistance (ohm) of a res_xhigh_po of drawn w x l (m) at a res corner and temperature, as the kit's
+    subcircuit computes it at low voltage: two heads and the body, each with its own temperature
+    coefficients (tnom 25 C). The voltage coefficients are left out, and so is the poly CD shift of the FET
+    corners, which is a few nm against widths of tenths of a micron."""
+    p = _res_parameters(kit, res_corner)
+    rs = p["sw_sky130_fd_pr__res_xhigh_po_rs"]
+    w_um, l_um = w * 1e6, l * 1e6
+    leff = l_um - 0.0592
+    weff = w_um - 0.056
+    crowding = 0.0672 * max(0.69 - w_um, 0.0)
+    head = 188.2 / (weff - crowding + 1.41) * p["sw_poly_head_res"]
+    body = rs * leff / (weff - crowding)
+    dt = temp_c - 25.0
+    body_tc = 1 + (-1.47e-3 - 5e-7 * rs) * dt + 2.7e-6 * dt ** 2
+    head_tc = 1 + -4.3e-4 * dt + -1.3e-5 * dt ** 2
+    return 2 * head * head_tc + body * body_tc

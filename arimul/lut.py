@@ -1,6 +1,7 @@
 """gm/ID tables"""
 
 import argparse
+import bisect
 import concurrent.futures
 import json
 import os
@@ -25,7 +26,7 @@ AXES = ("l", "vsb", "vds", "vgs")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth")
 UNITS = {"id": "A/m", "gm": "S/m", "gds": "S/m", "gmb": "S/m", "cgg": "F/m", "cgs": "F/m", "cgd": "F/m",
          "cdd": "F/m", "vth": "V", "l": "m", "vsb": "V", "vds": "V", "vgs": "V"}
-VDS = (0.05, 0.1, 0.2, 0.4, 0.7, 1.1, 1.8)
+VDS = (0.05, 0.1, 0.2, 0.3, 0.4, 0.7, 1.8)
 
 # Device grids (SI), with vgs swept as (start, stop, step). The pfet's voltages are magnitudes, so its vgs
 # is VSG, vds is VSD and vsb is VBS.
@@ -34,20 +35,32 @@ NFET_01V8_LVT = {
     "polarity": "n",
     "w": 2e-6,
     "nf": 1,
-    "l": (0.15e-6, 0.25e-6, 0.35e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6, 4e-6),
+    "l": (0.15e-6, 0.25e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6, 4e-6, 8e-6),
     "vgs": (0.0, 1.8, 0.01),
     "vds": VDS,
-    "vsb": (0.0, 0.4),
+    "vsb": (0.0, 0.2, 0.4, 0.6),
 }
 PFET_01V8_LVT = {
     "model": "sky130_fd_pr__pfet_01v8_lvt",
     "polarity": "p",
     "w": 2e-6,
     "nf": 1,
-    "l": (0.35e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6),
+    "l": (0.35e-6, 0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 4e-6, 8e-6),
     "vgs": (0.0, 1.8, 0.01),
     "vds": VDS,
     "vsb": (0.0, 0.4),
+}
+# The pass device and its sense copy: wide fingers, whose off current per width is well below a 2 um
+# finger's (edge leakage), so they get a table of their own
+PFET_01V8_LVT_10UM = {
+    "model": "sky130_fd_pr__pfet_01v8_lvt",
+    "polarity": "p",
+    "w": 10e-6,
+    "nf": 1,
+    "l": (0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6),
+    "vgs": (0.0, 1.8, 0.01),
+    "vds": VDS,
+    "vsb": (0.0,),
 }
 NFET_03V3_NVT = {
     "model": "sky130_fd_pr__nfet_03v3_nvt",
@@ -62,6 +75,7 @@ NFET_03V3_NVT = {
 DEVICES = {
     "nfet_01v8_lvt": NFET_01V8_LVT,
     "pfet_01v8_lvt": PFET_01V8_LVT,
+    "pfet_01v8_lvt_10um": PFET_01V8_LVT_10UM,
     "nfet_03v3_nvt": NFET_03V3_NVT,
 }
 
@@ -127,6 +141,7 @@ class Table:
         self.w = meta["w"]
         self.nf = meta["nf"]
         self.note = meta.get("note", "")
+        self._lists = {}
 
     @classmethod
     def load(cls, path, device=None, corner=None, temp=None, kit=KIT):
@@ -225,7 +240,9 @@ class Table:
 
     def _weights(self, axis, value, field):
         """Indices and weights of the grid points around value; outside the table is refused."""
-        a = self.axes[axis]
+        a = self._lists.get(axis)
+        if a is None:
+            a = self._lists[axis] = [float(v) for v in self.axes[axis]]
         tol = BOUND_TOLERANCE[axis]
         if value < a[0] - tol:
             self._refuse(field, f"{self.label(axis)} {self._value(axis, value)} below the table's "
@@ -233,16 +250,17 @@ class Table:
         if value > a[-1] + tol:
             self._refuse(field, f"{self.label(axis)} {self._value(axis, value)} above the table's "
                                 f"{self._value(axis, a[-1])}")
-        if a.size == 1:
-            return [(0, 1.0)]
+        if len(a) == 1:
+            return ((0, 1.0),)
         value = min(max(value, a[0]), a[-1])
-        i = int(np.clip(np.searchsorted(a, value, side="right") - 1, 0, a.size - 2))
-        t = (value - a[i]) / (a[i + 1] - a[i])
-        if t <= tol / (a[i + 1] - a[i]):
-            return [(i, 1.0)]
-        if t >= 1 - tol / (a[i + 1] - a[i]):
-            return [(i + 1, 1.0)]
-        return [(i, 1.0 - t), (i + 1, t)]
+        i = min(max(bisect.bisect_right(a, value) - 1, 0), len(a) - 2)
+        span = a[i + 1] - a[i]
+        t = (value - a[i]) / span
+        if t <= tol / span:
+            return ((i, 1.0),)
+        if t >= 1 - tol / span:
+            return ((i + 1, 1.0),)
+        return ((i, 1.0 - t), (i + 1, t))
 
     def _curve(self, quantity, l, vds, vsb, field=None):
         """The quantity against VGS, interpolated in L, VDS and VSB."""
@@ -259,8 +277,21 @@ class Table:
 
     def at_vgs(self, quantity, l, vgs, vds, vsb=0.0):
         """Quantity at a bias point, interpolated linearly in VGS, L, VDS and VSB."""
-        curve = self._curve(quantity, l, vds, vsb)
-        return float(sum(w * curve[k] for k, w in self._weights("vgs", vgs, quantity)))
+        if quantity not in self.data:
+            self._refuse(quantity, f"no quantity '{quantity}'; the table holds {', '.join(QUANTITIES)}")
+        stored = self.data[quantity]
+        wl = self._weights("l", l, quantity)
+        wb = self._weights("vsb", vsb, quantity)
+        wv = self._weights("vds", vds, quantity)
+        wg = self._weights("vgs", vgs, quantity)
+        total = 0.0
+        for il, a in wl:
+            for ib, b in wb:
+                for iv, c in wv:
+                    row = stored[il, ib, iv]
+                    for k, d in wg:
+                        total += a * b * c * d * float(row[k])
+        return total
 
     def _falling_gm_id(self, l, vds, vsb, field):
         gm = self._curve("gm", l, vds, vsb, field)

@@ -191,15 +191,10 @@ def loop_gain(p, s):
     return -p.beta * v[:, NODES.index("vout")]
 
 
-def closed_loop_poles(p):
-    """Poles of the closed loop (rad/s): VREF held, FB = beta VOUT, so (G + s C) V = 0."""
-    g, c, b = _matrices(p)
-    out = NODES.index("vout")
-    g = g.copy()
-    g[:, out] += b * p.beta
-    # Every node carries capacitance but an ideal buffer's, so solve the pencil in its reduced form.
-    keep = [i for i in range(len(NODES)) if np.any(c[i] != 0)]
-    drop = [i for i in range(len(NODES)) if i not in keep]
+def _pencil_poles(g, c):
+    """Roots of det(G + s C) = 0 (rad/s). Rows without capacitance are eliminated first."""
+    keep = [i for i in range(len(g)) if np.any(c[i] != 0)]
+    drop = [i for i in range(len(g)) if i not in keep]
     if drop:
         gkk = g[np.ix_(keep, keep)]
         gkd = g[np.ix_(keep, drop)]
@@ -208,6 +203,21 @@ def closed_loop_poles(p):
         g = gkk - gkd @ np.linalg.solve(gdd, gdk)
         c = c[np.ix_(keep, keep)]
     return np.linalg.eigvals(-np.linalg.solve(c, g))
+
+
+def closed_loop_poles(p):
+    """Poles of the closed loop (rad/s): VREF held, FB = beta VOUT, so (G + s C) V = 0."""
+    g, c, b = _matrices(p)
+    g = g.copy()
+    g[:, NODES.index("vout")] += b * p.beta
+    return _pencil_poles(g, c)
+
+
+def open_loop_poles(p):
+    """Poles of the loop broken at VSNS (rad/s), slowest first."""
+    g, c, _ = _matrices(p)
+    poles = _pencil_poles(g, c)
+    return poles[np.argsort(np.abs(poles))]
 
 
 def closed_loop_damping(p):

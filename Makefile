@@ -14,10 +14,14 @@ STAGE = tools/stage
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PY_SRC := $(wildcard arimul/*.py) $(wildcard arimul/templates/*.j2)
+TABLES := build/lut
+SIZED := build/size/ldo.sizing.yaml
+# Workers of the table and sizing pools: every core (CI has two)
+WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
 RENDERED := netlist/capmult.spice benches/ceq.sp layout/capmult.tcl
 CELLS := capmult
 
-.PHONY: all test render views gds signoff pytest pending clean
+.PHONY: all test lut size render views gds signoff pytest pending clean
 .DELETE_ON_ERROR:
 
 all: views gds signoff
@@ -27,14 +31,27 @@ $(ARIMUL): pyproject.toml
 	$(STAGE) venv sh -c '$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"'
 	touch $@
 
+# Make the gm/ID tables
+$(TABLES)/.done: $(ARIMUL) arimul/lut.py
+	$(STAGE) lut $(ARIMUL) lut --out $(TABLES) --workers $(WORKERS)
+	touch $@
+lut: $(TABLES)/.done
+
+# Size the LDO afresh into build/size; signoff holds the committed sizing to it
+$(SIZED): $(TABLES)/.done $(SPEC) arimul/size.py arimul/circuit.py arimul/model.py arimul/kit.py arimul/spec.py
+	$(STAGE) size $(ARIMUL) size $(SPEC) --tables $(TABLES) --out $@ --workers $(WORKERS)
+size: $(SIZED)
+
 # Render afresh into build/render
 build/render/.done: $(ARIMUL) $(SPEC) $(SIZING) $(PY_SRC)
 	$(STAGE) render $(ARIMUL) render --spec $(SPEC) --sizing $(SIZING) --out build/render
 	touch $@
 render: build/render/.done
 
-# Renew the committed views
-views: build/render/.done
+# Renew the committed sizing and views
+views: $(SIZED)
+	cmp -s $(SIZED) $(SIZING) || cp $(SIZED) $(SIZING)
+	$(MAKE) --no-print-directory render
 	for f in $(RENDERED); do cmp -s build/render/$$f $$f || cp build/render/$$f $$f; done
 
 # Run Magic on a layout script
@@ -45,11 +62,11 @@ build/gds/%.gds: layout/%.tcl
 gds: $(CELLS:%=build/gds/%.gds)
 
 # Run every sign-off configuration
-signoff: render gds
+signoff: size render gds
 	@for c in $(CONFIGS); do $(STAGE) signoff-$$(basename $$c .toml) signoff run $$c || exit 1; done
 
 # Run the tests, one line per test
-pytest: $(ARIMUL)
+pytest: $(ARIMUL) lut
 	$(STAGE) pytest $(VENV)/bin/python -m pytest -v
 
 # Print the pending list
@@ -58,7 +75,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # Run everything and print the stage times
-test: render gds pytest signoff pending
+test: lut size render gds pytest signoff pending
 	@tools/stage --report
 
 clean:

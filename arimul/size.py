@@ -503,6 +503,7 @@ def size(spec_path, folder, workers=None, report=print):
         "least_pm_search_deg": pm, "least_pm_search_at": " ".join(str(x) for x in where),
         "cc_eq12_f": cc12, "mim_area_saved_m2": saved,
         "headroom_v": {f"{n}_{temp_tag(t)}": h for n, t, h, _ in rows},
+        "vout_step_max_load_v": {f"{n}_{temp_tag(t)}": d for n, t, _, d in rows},
         "disabled_pass_leakage_a": off,
     }
     sizing["predictions"] = table

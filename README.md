@@ -6,9 +6,11 @@ capacitor-multiplier LDO for an energy-harvesting tile (VIN 1.2 to 1.8 V, VOUT 1
 after "Design of an LDO with capacitor multiplier", Journal of Semiconductors 31(7), 2010. The package works
 in SI units throughout.
 
-So far the capacitor-multiplier test cell is built, from specification to sign-off. It is the LDO's Cc2
-multiplier, device for device, and `doc/capmult.md` describes it. Everything that is not built or not met
-yet is listed, a row each, in `signoff/pending`.
+So far the tool makes the gm/ID tables, sizes the whole LDO from the specification with the paper's
+equations, and carries the capacitor-multiplier test cell from specification to sign-off. The test cell is
+the LDO's Cc2 multiplier, device for device, and `doc/capmult.md` describes it. `doc/ldo.md` describes the
+LDO as sized and what its model predicts. Everything that is not built or not met yet is listed, a row
+each, in `signoff/pending`.
 
 ## Set-up and use
 
@@ -23,8 +25,10 @@ these targets:
 
 | target | what it does |
 |---|---|
+| `make lut` | makes the gm/ID tables in `build/lut/` (`arimul lut`, a process pool over every core, about 80 s on two) |
+| `make size` | sizes the LDO into `build/size/ldo.sizing.yaml` (`arimul size`, a few minutes on two cores) |
 | `make render` | renders afresh into `build/render/` |
-| `make views` | renews the committed netlists, testbenches and layout scripts from that render |
+| `make views` | renews the committed sizing, netlists, testbenches and layout scripts from the fresh ones |
 | `make gds` | runs Magic on the layout scripts into `build/gds/` |
 | `make pytest` | runs the tests and prints each test's name and result |
 
@@ -41,12 +45,15 @@ these targets:
 | path | what |
 |---|---|
 | `specs/ldo.yaml` | the specification, whose limits equal the locked `signoff/ldo.limits.toml` |
-| `designs/ldo.sizing.yaml` | device sizes, chosen by hand until `arimul size` exists |
-| `arimul/` | the package (`spec`, `sizing`, `kit`, `model` with the paper's equations, `predict`, `post`, `render`) |
+| `designs/ldo.sizing.yaml` | device sizes and the model's predictions, written by `arimul size` |
+| `arimul/` | the package (`spec`, `lut`, `circuit`, `model` with the paper's equations, `size`, `sizing`, `kit`, `predict`, `post`, `render`) |
 | `arimul/templates/` | Jinja2 templates of the netlists, testbenches and Magic layout scripts |
 | `netlist/`, `benches/`, `layout/` | rendered views, committed, each with a first line that names its generator |
 | `signoff/` | signoff configurations, the locked limits files and the pending list |
-| `doc/` | the design notes (`doc/capmult.md`) and the design review table (`doc/design_review.rst`) |
+| `doc/` | the design notes (`doc/ldo.md`, `doc/capmult.md`) and the design review table (`doc/design_review.rst`) |
 | `tests/` | pytest, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+
+`arimul predict --corner ss --temp -40 --vin 1.2 --load 5e-3` prints the model's phase margin, gain margin,
+Ceq and damping at one condition of the committed sizing.
 
 `.ci/run` is what CI runs on a fresh clone. It installs what it uses and calls `make test`.

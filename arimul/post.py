@@ -83,10 +83,10 @@ def ceq(args):
         if not value > 0:
             raise SimulationError(f"{log}: {name} = {value}: not positive")
 
-    # Predict for the run's conditions
+    # Predict for the run's conditions from the gm/ID tables
     sizing = sizingmod.load(args.sizing)
     cond = conditions(args.limits)
-    op = predict.capmult_op(sizing, cond, run_dir / "predict")
+    op = predict.capmult_op(sizing, cond, args.tables)
 
     # Print the errors
     for name, value in ceq_figures(measured, predict.ceq_prediction(sizing, cond, op)).items():
@@ -99,6 +99,7 @@ def main(argv=None):
     c = sub.add_parser("ceq", help="the capacitor multiplier's Ceq and pole against the prediction")
     c.add_argument("--limits", default="signoff/capmult.limits.toml")
     c.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+    c.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
     c.set_defaults(func=ceq)
     args = p.parse_args(argv)
     try:

@@ -1,12 +1,16 @@
 """Predictions at the run's own conditions."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import kit as kitmod
-from . import model, render, spice
+from . import lut, model
 from . import sizing as sizingmod
+from .errors import InputError
 
-OP_PRINTS = ("gm4_s", "gds4_s", "cgg4_f", "vsg4_v")
+# M4's table, and the diode solve's steps and stop (V)
+M4_TABLE = "pfet_01v8_lvt"
+DIODE_STEPS = 30
+DIODE_TOLERANCE = 1e-7
 
 
 @dataclass(frozen=True)
@@ -31,20 +35,46 @@ class CapmultOp:
         return self.gm4 + self.gds4
 
 
-def capmult_op(sizing, cond, folder):
-    """gM4 and M4's gate capacitance from a single-device ngspice op of M4 and M8 at cond, run in folder.
-    The op stands in for the gm/ID tables, which are not built yet."""
-    env = render.environment()
-    d = sizing["devices"]
-    deck = env.get_template("capmult_op.sp.j2").render(
-        process=cond.process, temp_c=cond.temp_c, vin=cond.vin,
-        i_m4=sizing["bias"]["i_m4_a"] * cond.ibias_scale,
-        v_n1=round(cond.vin - sizing["operating_point"]["n1_below_vin_v"], 6),
-        model_lib=kitmod.model_lib(sizing["kit"]), m4=d["M4"], m8=d["M8"])
-    v = spice.run(deck, folder, OP_PRINTS, deck_name="capmult_op.sp")
-    op = CapmultOp(gm4=v["gm4_s"], gds4=v["gds4_s"], cgg4=v["cgg4_f"], vsg4=v["vsg4_v"])
+def m4_table(folder, cond):
+    """M4's gm/ID table at the run's process and temperature."""
+    temp = round(cond.temp_c)
+    path = Path(folder) / lut.file_name(M4_TABLE, cond.process, temp)
+    if temp != cond.temp_c or not path.is_file():
+        command = f"arimul lut --out {folder} --corners {cond.process} --temps {temp} --devices {M4_TABLE}"
+        reason = (f"missing, so M4 has no table at {cond.process} {cond.temp_c:g} C; the tables are made "
+                  f"with `{command}`")
+        if cond.process not in lut.CORNERS or temp not in lut.TEMPS or temp != cond.temp_c:
+            reason += (f". Note that arimul lut builds only corners {', '.join(lut.CORNERS)} at "
+                       f"{', '.join(str(t) for t in lut.TEMPS)} C")
+        raise InputError(path, "table", reason)
+    return lut.load_table(folder, M4_TABLE, cond.process, temp)
+
+
+def capmult_op(sizing, cond, tables):
+    """gM4 and M4's gate capacitance from the gm/ID tables in the folder tables. M4 is a diode at i_m4_a
+    times the run's IBIAS scale, with its VSD equal to its VSG and its body on VIN."""
+    m4 = sizing["devices"]["M4"]
+    table = m4_table(tables, cond)
+    width = sizingmod.total_width(m4)
+    current = sizing["bias"]["i_m4_a"] * cond.ibias_scale
+
+    # Solve the diode, VSG = f(ID at VSD = VSG)
+    vsg = 0.5
+    for _ in range(DIODE_STEPS):
+        step = table.vgs_for_id(current / width, m4["l"], vsg)
+        if abs(step - vsg) < DIODE_TOLERANCE:
+            vsg = step
+            break
+        vsg = step
+    else:
+        raise ValueError(f"M4's diode VSG did not settle in {DIODE_STEPS} steps at {cond.process} "
+                         f"{cond.temp_c:g} C (last {vsg:.6f} V)")
+
+    # Read the small-signal values there
+    values = {q: table.at_vgs(q, m4["l"], vsg, vsg) * width for q in ("gm", "gds", "cgg")}
+    op = CapmultOp(gm4=values["gm"], gds4=values["gds"], cgg4=values["cgg"], vsg4=vsg)
     if not (op.gm4 > 0 and op.cgg4 > 0 and op.gds4 >= 0):
-        raise spice.SimulationError(f"{folder}: implausible operating point {op}")
+        raise ValueError(f"{table.path}: implausible operating point {op}")
     return op
 
 

@@ -4,17 +4,17 @@
 # Take the sizes (um)
 set m4_model sky130_fd_pr__pfet_01v8_lvt
 set m4_w 2
-set m4_l 1
+set m4_l 2
 set m4_nf 1
 set m4_m 2
 set m8_model sky130_fd_pr__pfet_01v8_lvt
 set m8_w 2
-set m8_l 1
+set m8_l 2
 set m8_nf 1
 set m8_m 8
 set cc2_model sky130_fd_pr__cap_mim_m3_1
-set cc2_w 22.2
-set cc2_l 22.2
+set cc2_w 7
+set cc2_l 7
 set cc2_m 1
 set kx 4
 

@@ -12,7 +12,8 @@ set num_threads=1
 op
 let gm4_s = @m.xm4.m{{ m4.model }}[gm]
 let gds4_s = @m.xm4.m{{ m4.model }}[gds]
-let cgg4_f = @m.xm4.m{{ m4.model }}[cgg]
+* Add the overlap terms to cgg, as the gm/ID tables do
+let cgg4_f = @m.xm4.m{{ m4.model }}[cgg] + @m.xm4.m{{ m4.model }}[cgso] + @m.xm4.m{{ m4.model }}[cgdo] + @m.xm4.m{{ m4.model }}[cgbo]
 let vsg4_v = v(vin) - v(nb)
 print gm4_s
 print gds4_s

@@ -223,8 +223,14 @@ class Ldo:
         return ng + m10.vgs(sink, cond.vin - ng, ng)
 
     def pass_gate(self, cond, current, vout):
+        """The pass gate's voltage for a current; refused below the tables' floor, where the buffer's sinks
+        have no headroom left."""
         mp = self.transistor("Mp", cond)
-        return cond.vin - mp.vgs(current, cond.vin - vout)
+        ng = cond.vin - mp.vgs(current, cond.vin - vout)
+        if ng < VDS_FLOOR:
+            raise ValueError(f"Mp: {current * 1e3:.3g} mA at VSD {cond.vin - vout:.3f} V needs its gate at "
+                             f"{ng:.3f} V, below the {VDS_FLOOR:g} V the buffer's sinks can reach, at {cond.name}")
+        return ng
 
     def amplifier(self, cond, n1, vgs_bias):
         """Balance the amplifier for n1: the pair's split, the mirrors and the cascodes. Returns the

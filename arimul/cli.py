@@ -27,6 +27,9 @@ def _lut(args):
     forwarded = ["--out", args.out, "--kit", args.kit]
     if args.workers:
         forwarded += ["--workers", str(args.workers)]
+    for option in ("devices", "corners", "temps"):
+        if getattr(args, option):
+            forwarded += [f"--{option}"] + [str(v) for v in getattr(args, option)]
     status = lut.main(forwarded)
     if status:
         raise SystemExit(status)
@@ -75,6 +78,9 @@ def main(argv=None):
     t.add_argument("--out", default=DEFAULT_TABLES)
     t.add_argument("--kit", default="sky130A")
     t.add_argument("--workers", type=int, default=0)
+    t.add_argument("--devices", nargs="+", help="a subset of the devices (default: every one)")
+    t.add_argument("--corners", nargs="+", help="FET corners (default: tt ss ff; sf and fs on request)")
+    t.add_argument("--temps", nargs="+", type=int, help="temperatures in C (default: -40 27 85)")
     t.set_defaults(func=_lut)
     s = sub.add_parser("size", help="size the LDO of a specification and write the sizing file")
     s.add_argument("spec", nargs="?", default=DEFAULT_SPEC)

@@ -9,3 +9,7 @@ class InputError(Exception):
         self.field = field
         self.reason = reason
         super().__init__(f"{self.path}: {field}: {reason}")
+
+
+class OutOfTable(InputError):
+    """A look-up outside a table's axes: the operating point asked for lies where the table holds no data."""

@@ -15,12 +15,14 @@ from pathlib import Path
 import numpy as np
 
 from . import kit as kitmod
-from .errors import InputError
+from .errors import InputError, OutOfTable
 from .spice import SimulationError, run
 
 FORMAT = 1
 KIT = "sky130A"
 CORNERS = ("tt", "ss", "ff")
+# Every FET corner of the kit; the default tables are the three the specification's corners use
+KIT_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 85)
 AXES = ("l", "vsb", "vds", "vgs")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth")
@@ -236,7 +238,7 @@ class Table:
         return f"at L {_um(l)}, {self.label('vds')} {_volt(vds)}, {self.label('vsb')} {_volt(vsb)}"
 
     def _refuse(self, field, reason):
-        raise InputError(self.path, field, f"{self.model}: {reason}")
+        raise OutOfTable(self.path, field, f"{self.model}: {reason}")
 
     def _weights(self, axis, value, field):
         """Indices and weights of the grid points around value; outside the table is refused."""
@@ -505,8 +507,8 @@ def generate(out, kit=KIT, devices=None, corners=CORNERS, temps=TEMPS, workers=N
         if not kitmod.has_device(kit, DEVICES[device]["model"]):
             raise InputError("kit", "device", f"{DEVICES[device]['model']} is not in kit '{kit}'")
     for corner in corners:
-        if corner not in CORNERS:
-            raise InputError("corner", "corner", f"'{corner}' is not one of {', '.join(CORNERS)}")
+        if corner not in KIT_CORNERS:
+            raise InputError("corner", "corner", f"'{corner}' is not one of {', '.join(KIT_CORNERS)}")
     for temp in temps:
         if temp != int(temp):
             raise InputError("temp", "temp", f"{temp} C is not a whole number of degrees")
@@ -540,7 +542,7 @@ def main(argv=None):
     p.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice processes at once")
     p.add_argument("--kit", default=KIT)
     p.add_argument("--devices", nargs="+", choices=list(DEVICES), default=list(DEVICES))
-    p.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    p.add_argument("--corners", nargs="+", choices=KIT_CORNERS, default=list(CORNERS))
     p.add_argument("--temps", nargs="+", type=int, choices=TEMPS, default=list(TEMPS))
     args = p.parse_args(argv)
     try:

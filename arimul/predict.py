@@ -43,8 +43,8 @@ def m4_table(folder, cond):
         command = f"arimul lut --out {folder} --corners {cond.process} --temps {temp} --devices {M4_TABLE}"
         reason = (f"missing, so M4 has no table at {cond.process} {cond.temp_c:g} C; the tables are made "
                   f"with `{command}`")
-        if cond.process not in lut.CORNERS or temp not in lut.TEMPS or temp != cond.temp_c:
-            reason += (f". Note that arimul lut builds only corners {', '.join(lut.CORNERS)} at "
+        if cond.process not in lut.KIT_CORNERS or temp not in lut.TEMPS or temp != cond.temp_c:
+            reason += (f". Note that arimul lut builds only corners {', '.join(lut.KIT_CORNERS)} at "
                        f"{', '.join(str(t) for t in lut.TEMPS)} C")
         raise InputError(path, "table", reason)
     return lut.load_table(folder, M4_TABLE, cond.process, temp)

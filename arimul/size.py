@@ -11,7 +11,7 @@ import yaml
 from . import circuit, model
 from . import kit as kitmod
 from . import spec as specmod
-from .errors import InputError
+from .errors import InputError, OutOfTable
 from .fileio import write_atomic
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -40,8 +40,6 @@ DIVIDER_SEGMENTS = (4, 6)           # Rf1 : Rf2 = 0.4 : 0.6
 N1_HEADROOM = 0.1
 # Off current at most this share of the divider current
 OFF_SHARE = 0.5
-# Line regulation the sizing aims under, as a share of the limit, because the tables interpolate gds
-LINE_MARGIN = 0.6
 
 
 @dataclass(frozen=True)
@@ -153,7 +151,7 @@ def _evaluate(job):
     try:
         op = ldo.operating_point(cond, load)
         return key, op, ldo.loop_parameters(op), ""
-    except (ValueError, InputError) as e:
+    except (ValueError, OutOfTable) as e:
         return key, None, None, str(e)
 
 
@@ -188,8 +186,9 @@ def worst_corner(spec):
 
 def divider_length(spec, sizing, tables, report):
     """Longest divider segment (0.1 um steps) whose current at the worst corner is at least the pass
-    device's off current over OFF_SHARE. The kit's resistor has no temperature coefficient in ngspice,
-    so the segment is taken at 25 C there, which gives the higher resistance and the lower current."""
+    device's off current over OFF_SHARE. ngspice applies the kit resistor's temperature coefficients to its
+    heads only, not to its body, so the segment is taken at 25 C, which gives the higher resistance and the
+    lower current."""
     name, temp, cond = worst_corner(spec)
     cond = at_vin(cond, spec["input"]["max_v"])
     ldo = circuit.Ldo(sizing, tables, spec)
@@ -243,7 +242,7 @@ def headroom(spec, sizing, tables, corners):
         try:
             low = ldo.operating_point(at_vin(cond, spec["input"]["min_v"]), load)
             high = ldo.operating_point(at_vin(cond, spec["input"]["max_v"]), load)
-        except (ValueError, InputError) as e:
+        except (ValueError, OutOfTable) as e:
             return None, f"{name} {temp:g} C: {e}"
         out.append((name, temp, low.nodes["n1"] - low.nodes["n6"], low.vout - high.vout))
     return out, ""
@@ -279,7 +278,7 @@ def line_regulation(spec, sizing, tables, corners):
             try:
                 a = ldo.operating_point(at_vin(cond, low), load).vout
                 b = ldo.operating_point(at_vin(cond, high), load).vout
-            except (ValueError, InputError) as e:
+            except (ValueError, OutOfTable) as e:
                 return math.inf, f"{name} {temp:g} C, {load * 1e3:g} mA: {e}"
             figure = abs(b - a) / (high - low)
             if figure > worst[0]:

@@ -35,9 +35,12 @@ names its row in ``signoff/pending``.
      - The budget is closed at ff 85 C, 1.8 V. Mirrored currents are at most 5.5 uA nominal, and the pass
        off current is at most half the divider current. ``arimul size`` refuses a sizing past either bound.
      - Sizing tests just past each bound, and a dc testbench at ff 85 C.
-     - Not built yet (``arimul:size:ldo``, ``ldo:spec:iq*``). The first-cut sizes keep the error amplifier
-       at 4.0 uA of the 5.5 uA
-       (``tests/test_sizing.py::test_default_sizing_loads_within_the_plan``).
+     - ``arimul size`` refuses a worst-corner Iq over 10 uA and a pass off current over half the divider
+       current (``tests/test_size.py::test_iq_just_over_the_limit_is_refused``,
+       ``::test_off_current_just_over_half_the_divider_is_refused``, each with the case 1 nA or one 0.1 um
+       divider step either side). The committed sizing gives 8.71 uA at ff 85 C, 1.8 V, with the pass
+       device leaking 1.68 uA into a divider of 3.92 uA (``make size``, 2026-12-23). The mirrored currents
+       are 3.0 uA nominal in the amplifier. The dc testbench is not built yet (``ldo:spec:iq*``).
    * - DR-3
      - At ss, gM4 x0.8 from IBIAS and the MiM at +11 % put the measured pole at 0.72 of a nominal
        prediction, an error of 28 % against 20 %. The sense node's gate capacitance, (1 + Kx) Cgs4, lowers
@@ -61,7 +64,11 @@ names its row in ``signoff/pending``.
        crossings, in the model and in the testbench's measure. The fault is predicted before its entry is
        written, and a fault that fails nothing is listed as a miss, never forced.
      - Unit tests on a loop with three crossings, once with the worst first and once with the worst last.
-     - Not built yet (``arimul:model:equations``).
+     - ``arimul.model.phase_margin`` takes the least over every crossing and reports the gain margin and the
+       count (``tests/test_model.py::test_phase_margin_takes_the_least_of_three_crossings``, worst first at
+       Q 6 and worst last at Q 8, and ``::test_gain_margin_takes_the_least_of_two_crossings``). The sizing
+       chooses by it. The testbench's measure and the cc2_tenth prediction come with the loop testbench
+       (``ldo:faults:cc2_tenth``).
    * - DR-5
      - The native follower sits at VGS -0.03 to -0.42 V and VSB 0.3 to 1.6 V. A table of VGS 0 to 1.8 V
        and VSB 0 and 0.4 V clamps silently and sizes the pass device at about half the width it needs.
@@ -72,9 +79,12 @@ names its row in ``signoff/pending``.
        1.8 V), with interpolation in VDS too. A look-up outside the table is refused, naming the device,
        the quantity and the bound.
      - A test that an out-of-table look-up fails, and a test that every size in the sizing file simulates.
-     - Tables not built yet (``arimul:tables:gm_id``). The sizing file already refuses a size outside its
-       model's range (``tests/test_sizing.py::test_native_outside_its_model_range_is_refused``,
-       ``::test_finger_just_under_042_um_is_refused``).
+     - ``arimul lut`` sweeps each device inside its range (the native at VGS -0.8 to 1.8 V and VSB 0 to
+       1.8 V, the lvt nfet at VSB up to 0.6 V for the cascodes) and refuses every look-up outside the table,
+       naming device, quantity and bound (``tests/test_lut.py::test_outside_table_is_refused``). One table
+       point of each device agrees with its own op within 0.01 % in id and gm
+       (``::test_table_against_single_point_run``). Every device of the committed sizing simulates
+       (``tests/test_size.py::test_every_committed_device_simulates``).
    * - DR-6
      - On a fresh CI clone no report.json exists when make reaches the views, so CI fails, or a committed
        datasheet shows the figures of an older commit.
@@ -183,3 +193,54 @@ names its row in ``signoff/pending``.
      - Stage times printed by CI.
      - Not built yet. Its parts come with the stability work (``ldo:spec:pm_sweep*``,
        ``arimul:review:minor_loop``). The stage times are printed already, as for DR-8.
+   * - R4-1
+     - At ss 85 C, VIN 1.2 V and 5 mA a 900 um pass device needs its gate at about 0.13 V. The follower then
+       leaves n1 at 0.121 V, below what the cascode M6C needs above n6 (0.109 V), so M6C runs in triode.
+       Line regulation is 14.2 mV/V and dropout 207 mV in the reviewer's closed-loop DC runs.
+     - high
+     - The sizing keeps n1 at least 100 mV above n6 at VIN 1.2 V and 5 mA at every ss temperature, and
+       widens the pass device until it does. The divider grows with the off current.
+     - ``tests/test_size.py::test_choose_pass_is_the_narrowest_with_headroom``, and the line and dropout
+       testbenches.
+     - The sizing takes 2,000 um and keeps 102 to 170 mV (``make size``, 2026-12-23). Line regulation by
+       the table model is 5.84 mV/V, still over the limit (``ldo:spec:line_reg*``,
+       ``arimul:size:vout_step``).
+   * - R4-2
+     - The dynamic bias is positive feedback with an unbounded gain. With a sense ratio of 50 and a sink
+       ratio of 8, n1(ng) falls between ng 0.55 and 0.83 V at tt 27 C, VIN 1.5 V, so the buffer has two
+       states at rated load (114 mV of hysteresis), and at ff 85 C, 1.8 V the latched state holds even
+       with n1 at VIN.
+     - high
+     - M16 limits the dynamic sink, and the sizing refuses a buffer whose n1(ng) does not rise at every
+       corner, temperature and VIN end. A low-pass filter (Rz, Cz) keeps the positive feedback out of the
+       loop's band.
+     - ``tests/test_size.py::test_buffer_folds_with_a_strong_dynamic_sink``, and a start-up transient.
+     - The committed buffer does not fold. Scratch loop runs still found a latched or non-physical
+       operating point in 6 of 54 runs (``arimul:review:buffer_latch``).
+   * - R4-3
+     - Shortening M4/M8 to lower ro1 drops the amplifier's gain to 289 to 299, and line regulation at 5 mA
+       to 5.70 to 7.55 mV/V, in the reviewer's closed-loop DC runs.
+     - high
+     - M8 stays at L 2 um, the shortest that keeps its VSD headroom at ff 85 C and light load, and M3/M7
+       go to L 8 um, where M7's VSD moves with VIN. The phase margin near k = 1 comes from Cc, Cc2 and M3's
+       width instead.
+     - The line testbench.
+     - Not built yet (``ldo:spec:line_reg*``). The table model gives 5.84 mV/V at ss -40 C, 5 mA.
+   * - R4-4
+     - EN low cuts only the IBIAS mirrors. The sense loop needs no bias, so with a latching buffer EN low
+       left ng at 0.63 V and 18.1 mA in the pass device at ff 85 C, 1.8 V. The IBIAS current also keeps
+       flowing while EN is low.
+     - high
+     - EN low also grounds the dynamic sink's gates (M15's node and the filter node), and the IBIAS
+       current is left to the bias source, which the start-up block turns off.
+     - An EN-low operating point at every corner once the LDO's netlist exists.
+     - Not built yet (``arimul:review:enable_dynamic``).
+   * - R4-5
+     - With a 2/1 um cascode gated at VREF, M5 and M6 sit at 19 and 20 mV at ss -40 C, and line regulation
+       at 10 uA gets worse with the cascode (9.91 mV/V) than without it (6.99).
+     - medium
+     - The cascodes are 16/1 um (two units per Kx), which keeps n6 at 86 mV at ss -40 C and 0.20 V at
+       ff 85 C in the table model. A self-biased cascode was tried in a scratch run and gave n6 of 45 to
+       88 mV, worse, so VREF stays.
+     - The line testbench.
+     - Not built yet (``ldo:spec:line_reg*``).

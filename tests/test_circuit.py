@@ -125,9 +125,8 @@ def test_unknown_resistor_corner_is_refused(ldo):
 
 @pytest.mark.parametrize("fingers", [
     20,
-    pytest.param(60, marks=pytest.mark.xfail(
-        strict=True, reason="pass_gate() returns a gate below ground (VSG over VIN) without refusing it, so "
-                            "the native follower's table refuses a negative VSB and names nfet_03v3_nvt")),
+    60,
+    70,
 ])
 def test_pass_device_too_narrow_is_refused(spec, tables, fingers):
     print(f"pass device of {fingers} fingers at ss -40 C, VIN 1.2 V, 5 mA is refused naming the pass device")

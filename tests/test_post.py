@@ -137,10 +137,16 @@ def test_missing_table_fails(tmp_path, monkeypatch, root, capsys):
 
 
 @pytest.mark.parametrize("process,temp", [("sf", 27.0), ("tt", 25.0)])
-def test_condition_without_a_table_is_refused(root, process, temp):
+def test_condition_without_a_table_is_refused(root, tmp_path, process, temp):
     s = sizing.load(root / "designs/ldo.sizing.yaml")
+
+    # Offer only the tt 27 C table, so the sf corner and 25 C have none
+    folder = tmp_path / "lut"
+    folder.mkdir()
+    name = lut.file_name(predict.M4_TABLE, "tt", 27)
+    (folder / name).symlink_to(root / TABLES / name)
     with pytest.raises(InputError) as e:
-        predict.capmult_op(s, predict.Conditions(process, temp, 1.5, 1.0, "nom"), root / TABLES)
+        predict.capmult_op(s, predict.Conditions(process, temp, 1.5, 1.0, "nom"), folder)
     print(e.value)
     assert e.value.field == "table"
     assert lut.file_name(predict.M4_TABLE, process, temp) in e.value.path

@@ -401,8 +401,8 @@ def test_sizing_is_deterministic(fresh):
     assert again == fresh
 
 
-@pytest.mark.xfail(strict=True, reason="size() reports the tables' line regulation but neither refuses nor "
-                                       "searches when it is over the limit; LINE_MARGIN is never used")
+@pytest.mark.xfail(strict=True, reason="the sizing's table model predicts line regulation over the limit; "
+                                       "the design does not meet it yet")
 def test_sizing_meets_the_line_regulation_limit(fresh, spec):
     figure = yaml.safe_load(fresh)["figures"]["line_reg_worst_v_per_v"] * 1e3
     limit = spec["limits"]["line_reg"]["max"]
@@ -500,9 +500,7 @@ def test_size_without_tables_names_the_maker(tmp_path, capsys):
 
 @pytest.mark.parametrize("name", [
     "pfet_01v8_lvt_10um_ff_85.npz",
-    pytest.param("nfet_03v3_nvt_ss_m40.npz", marks=pytest.mark.xfail(
-        strict=True, reason="headroom() catches InputError, so a corrupt ss table is reported as "
-                            "'no pass device up to 3,000 um holds it at ss' without naming the file")),
+    "nfet_03v3_nvt_ss_m40.npz",
 ])
 def test_size_with_a_corrupt_table_names_it(tmp_path, capsys, name):
     print(f"arimul size with {name} truncated to 1000 bytes exits 2 naming the file")

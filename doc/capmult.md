@@ -164,19 +164,25 @@ own, so a whole run of it fails the lock check. Its rows copy ceq_err and ceq_po
 unchanged. signoff refuses an analog configuration without a typical corner, so a tt corner is included.
 Each crossing runs at -40, 27 and 85 C and at VIN 1.2 and 1.8 V, on the extracted netlist.
 
-The prediction needs a pfet_01v8_lvt table at each crossing's process, and the tables exist for tt, ss
-and ff only. The run on commit fd5feec (2026-12-23) therefore ended in SIGNOFF FAIL. All 42 runs simulated, but the
-post script of the 24 sf and fs runs stopped on the missing table (`build/lut/pfet_01v8_lvt_sf_m40.npz`
-first), so those crossings give no figures until `arimul lut` builds the skewed corners. The tt corner
-repeats the sign-off figures, and the ss and ff crossings are below. VIN 1.8 V gives the VIN 1.2 V figures
-within 0.01 percentage point, so one column stands for both.
+The prediction needs a pfet_01v8_lvt table at each crossing's process, and `make lut` builds tt, ss and
+ff only, so you make the skewed ones first:
+
+    arimul lut --out build/lut --corners sf fs --devices pfet_01v8_lvt
+
+The run of 2026-12-23 on the sizes above (working tree at commit 0163a5b with the skewed tables added)
+ended in SIGNOFF PARTIAL with spec passing, 42 runs. VIN 1.8 V gives the VIN 1.2 V figures within 0.01
+percentage point, so one column stands for both.
 
 | crossing | IBIAS | ceq_err at -40 / 27 / 85 C (%) | ceq_pole_err at -40 / 27 / 85 C (%) |
 |---|---|---|---|
 | ss, R/C low | x1.2 | 13.63 / 14.73 / 15.54 | 4.37 / 5.16 / 5.72 |
 | ff, R/C high | x0.8 | 11.01 / 12.19 / 13.43 | 2.71 / 3.33 / 3.57 |
+| sf, R/C high | x0.8 | 8.99 / 10.37 / 11.32 | 2.35 / 2.98 / 3.50 |
+| sf, R/C low | x1.2 | 13.16 / 14.37 / 15.20 | 4.18 / 4.97 / 5.57 |
+| fs, R/C high | x0.8 | 11.52 / 12.78 / 14.33 | 2.92 / 3.55 / 3.85 |
+| fs, R/C low | x1.2 | 15.28 / 16.38 / 17.75 | 5.20 / 5.76 / 5.90 |
 
-The worst figures are ceq_err 15.5 % and ceq_pole_err 5.7 %, both at ss, R/C low, IBIAS x1.2, 85 C,
-against 20 %. Note that fs was the worst crossing for ceq_err with the earlier sizes (Cc2 22.2 um, L 1 um),
-because the kit's fs moves pfet_01v8_lvt further than ff does, so this cell's worst case is not covered
-until the fs tables exist.
+The worst figures are ceq_err 17.75 % and ceq_pole_err 5.90 %, both at fs, R/C low, IBIAS x1.2, 85 C,
+against 20 %. That leaves 2.25 percentage points, less than at the sign-off corners, because the kit's
+fs moves pfet_01v8_lvt further than ff does and the extraction's share of Ceq is larger with this small
+Cc2.

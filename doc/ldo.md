@@ -62,7 +62,7 @@ for a reason that a single-device run or a scratch simulation showed:
 | step | rule |
 |---|---|
 | pass device | the narrowest, in steps of 10 fingers, that keeps n1 at least 100 mV above the cascode node n6 at VIN 1.2 V and 5 mA at every ss temperature |
-| divider | the longest segment whose current at ff 85 C, VIN 1.8 V, R low is at least twice the pass device's off current; ngspice applies no temperature coefficient to res_xhigh_po, so the segment is taken at 25 C, which gives the lower current |
+| divider | the longest segment whose current at ff 85 C, VIN 1.8 V, R low is at least twice the pass device's off current; ngspice applies res_xhigh_po's temperature coefficients to its heads only, not to its body, so the segment is taken at 25 C, which gives the lower current |
 | Iq | at no load, ff 85 C, VIN 1.8 V and IBIAS x1.2 it must stay within the 10 uA limit, else the sizing is refused |
 | buffer | n1 must rise with ng at every corner, temperature and VIN end, else the buffer has two states and the sizing is refused |
 | compensation | Kx (2 or 4), M3's fingers, the Cc array and Cc2 by the model's least phase margin over the load sweep (10 uA to 5 mA, five loads a decade) at every corner, temperature and VIN end |

@@ -6,7 +6,6 @@ import concurrent.futures
 import json
 import os
 import sys
-import tempfile
 import time
 import zipfile
 import zlib
@@ -16,6 +15,7 @@ import numpy as np
 
 from . import kit as kitmod
 from .errors import InputError, OutOfTable
+from .fileio import replace_atomic
 from .spice import SimulationError, run
 
 FORMAT = 1
@@ -213,16 +213,7 @@ class Table:
         arrays = {"meta": np.array(json.dumps(self.meta, sort_keys=True))}
         arrays.update({name: np.asarray(self.axes[name], dtype=np.float64) for name in AXES})
         arrays.update({name: np.asarray(self.data[name], dtype=np.float32) for name in QUANTITIES})
-        fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-        try:
-            with os.fdopen(fd, "wb") as f:
-                np.savez_compressed(f, **arrays)
-            os.chmod(tmp, 0o644)
-            os.replace(tmp, path)
-        except BaseException:
-            if os.path.exists(tmp):
-                os.unlink(tmp)
-            raise
+        replace_atomic(path, lambda f: np.savez_compressed(f, **arrays))
         self.path = str(path)
         return path
 

@@ -3,25 +3,12 @@
 import pytest
 
 from arimul import circuit, kit, size, spice
-from arimul import spec as specmod
 from arimul.errors import InputError
 from conftest import ROOT, need
 
-SPEC = ROOT / "specs" / "ldo.yaml"
 TABLES = ROOT / "build" / "lut"
 # Divider and filter segments of the sizing (w, l in m)
 SEGMENTS = {"divider": (size.DIVIDER_W, 11e-6), "filter": (size.FILTER_W, 40e-6)}
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load(SPEC)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    assert TABLES.is_dir(), f"{TABLES} is missing; make the tables with `arimul lut`"
-    return circuit.Tables(TABLES)
 
 
 @pytest.fixture(scope="module")

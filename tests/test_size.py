@@ -9,7 +9,6 @@ import pytest
 import yaml
 
 from arimul import circuit, cli, kit, size, spice
-from arimul import spec as specmod
 from arimul.errors import InputError
 from conftest import ROOT, need
 
@@ -20,17 +19,6 @@ SIZING = ROOT / "designs" / "ldo.sizing.yaml"
 STEP = 1e-7
 # The shortest divider segment the search tries (m)
 SHORTEST = 2.1e-6
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return specmod.load(SPEC)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    assert TABLES.is_dir(), f"{TABLES} is missing; make the tables with `arimul lut`"
-    return circuit.Tables(TABLES)
 
 
 @pytest.fixture(scope="module")

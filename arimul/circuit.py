@@ -173,7 +173,7 @@ class Ldo:
     # ---- DC ----
 
     def bias(self, cond):
-        """The IBIAS diode's VGS and the currents it mirrors: tail, static sink."""
+        """IBIAS at the corner's scale (A) and the VGS of its diode M14, which M9, M11 and M16 share."""
         ib = self.ibias * cond.ibias_scale
         m14 = self.transistor("M14", cond)
         return ib, _diode_vgs(m14, ib)

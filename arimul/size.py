@@ -29,9 +29,8 @@ PASS_FINGERS_PER_INSTANCE = 10
 TEMPS = (-40.0, 27.0, 85.0)
 # Loads of the sweep: five a decade from the lightest to the heaviest, both ends included
 SWEEP_PER_DECADE = 5
-# MiM units of the Cc array (m), and the kit generator's largest side
+# MiM unit of the Cc array (m)
 CC_UNIT = 20e-6
-MIM_SIDE_MAX = 30e-6
 # Divider and filter resistor segments: the kit's 0.69 um xhigh_po, and a 0.35 um one for the filter
 DIVIDER_W = 0.69e-6
 FILTER_W = 0.35e-6

@@ -95,6 +95,9 @@ From `make size` on 2026-12-23 with eight workers, the run that wrote the commit
 The paper compares its 20 pF of Cc with 99 pF for nested Miller compensation, but gives no gm values, so
 that comparison is context only.
 
+The table model applies the kit's temperature coefficients to the whole divider, where ngspice applies
+them to the resistor heads only, so its Iq at 85 C is about 0.5 uA above what ngspice will show.
+
 Two of these figures miss what the specification asks, and both stay on the pending list: the least
 phase margin at 5 mA and VIN 1.8 V (44.4 deg against 45) and the line regulation at 5 mA (5.84 mV/V
 against 5). The table model is pessimistic for line regulation. Its VDS grid is coarse where M8 and the

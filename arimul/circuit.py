@@ -108,15 +108,15 @@ def _bisect(function, low, high, what):
     return (low * f_high - high * f_low) / (f_high - f_low)
 
 
-def _diode_vgs(device, current, vsb=0.0, start=0.5):
-    """VGS of a diode-connected device (its VDS equals its VGS)."""
+def diode_vgs(device, current, vsb=0.0, start=0.5, steps=30):
+    """VGS of a diode-connected device (its VDS equals its VGS); refused when it does not settle."""
     vgs = start
-    for _ in range(8):
+    for _ in range(steps):
         new = device.vgs(current, vgs, vsb)
         if abs(new - vgs) < 1e-7:
             return new
         vgs = new
-    return vgs
+    raise ValueError(f"{device.name}: diode VGS did not settle in {steps} steps (last {vgs:.6f} V)")
 
 
 @dataclass
@@ -176,7 +176,7 @@ class Ldo:
         """IBIAS at the corner's scale (A) and the VGS of its diode M14, which M9, M11 and M16 share."""
         ib = self.ibias * cond.ibias_scale
         m14 = self.transistor("M14", cond)
-        return ib, _diode_vgs(m14, ib)
+        return ib, diode_vgs(m14, ib)
 
     def dynamic_sink(self, cond, ng, nd, vgs_bias):
         """The dynamic sink's current (A) and its middle node: M13, driven by nd, under the limiting
@@ -250,10 +250,10 @@ class Ldo:
             for _ in range(6):
                 itail = m9.current(vgs_bias, tail)
                 i1, i2 = itail * (1 - share), itail * share
-                vsg3 = _diode_vgs(m3, i1)
+                vsg3 = diode_vgs(m3, i1)
                 n2 = vin - vsg3
                 tail = vref - m1.vgs(i1, n2 - tail, tail)
-            vsg4 = _diode_vgs(m4, i2)
+            vsg4 = diode_vgs(m4, i2)
             nb = vin - vsg4
 
             # fold M7 through the cascoded M5 diode; both cascode gates are on VREF

@@ -3,14 +3,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import lut, model
+from . import circuit, lut, model
 from . import sizing as sizingmod
 from .errors import InputError
 
-# M4's table, and the diode solve's steps and stop (V)
 M4_TABLE = "pfet_01v8_lvt"
-DIODE_STEPS = 30
-DIODE_TOLERANCE = 1e-7
 
 
 @dataclass(frozen=True)
@@ -59,16 +56,7 @@ def capmult_op(sizing, cond, tables):
     current = sizing["bias"]["i_m4_a"] * cond.ibias_scale
 
     # Solve the diode, VSG = f(ID at VSD = VSG)
-    vsg = 0.5
-    for _ in range(DIODE_STEPS):
-        step = table.vgs_for_id(current / width, m4["l"], vsg)
-        if abs(step - vsg) < DIODE_TOLERANCE:
-            vsg = step
-            break
-        vsg = step
-    else:
-        raise ValueError(f"M4's diode VSG did not settle in {DIODE_STEPS} steps at {cond.process} "
-                         f"{cond.temp_c:g} C (last {vsg:.6f} V)")
+    vsg = circuit.diode_vgs(circuit.Transistor("M4", table, width, m4["l"]), current)
 
     # Read the small-signal values there
     values = {q: table.at_vgs(q, m4["l"], vsg, vsg) * width for q in ("gm", "gds", "cgg")}

@@ -18,7 +18,8 @@ TABLES := build/lut
 SIZED := build/size/ldo.sizing.yaml
 # Workers of the table and sizing pools: every core (CI has two)
 WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
-RENDERED := netlist/capmult.spice benches/ceq.sp layout/capmult.tcl
+RENDERED := netlist/capmult.spice benches/ceq.sp layout/capmult.tcl netlist/ldo.spice \
+	benches/loop.sp benches/dc.sp benches/dropout.sp benches/line.sp benches/load_step.sp
 CELLS := capmult
 
 .PHONY: all test lut size render views gds signoff pytest pending clean
@@ -66,7 +67,7 @@ signoff: size render gds
 	@for c in $(CONFIGS); do $(STAGE) signoff-$$(basename $$c .toml) signoff run $$c || exit 1; done
 
 # Run the tests, one line per test
-pytest: $(ARIMUL) lut
+pytest: $(ARIMUL) lut size
 	$(STAGE) pytest $(VENV)/bin/python -m pytest -v
 
 # Print the pending list

@@ -392,6 +392,7 @@ class Ldo:
             cc2=self.mim("Cc2", cond),
             gm4=d["M4"]["gm"] + d["M4"]["gds"],
             cx=d["M4"]["cgg"] + d["M8"]["cgg"] + d["M2"]["cdd"],
+            cb=self.mim("Cb", cond),
             cn2=d["M3"]["cgg"] + d["M7"]["cgg"] + d["M1"]["cdd"],
             split_input=split_input,
             gm10=d["M10"]["gm"],

@@ -56,6 +56,8 @@ class LoopParameters:
     Named extensions, each of which the paper's model leaves out:
     - beta, the divider ratio, because the loop is broken at VSNS;
     - cc2, gm4 and cx, the capacitor multiplier at n1 (eq. (2) with Cx);
+    - cb, a capacitor from the sense node nb to VIN, which lowers the multiplier's pole near the pair of
+      eq. (10), where the real part of Ceq damps it;
     - cn2, the gate capacitance at M3's node n2;
     - split_input: the two input devices drive the diode nodes nb and n2, which are also the multipliers'
       sense nodes, so each half of the amplifier's signal passes the pole of its node;
@@ -79,6 +81,7 @@ class LoopParameters:
     cc2: float = 0.0
     gm4: float = 1.0
     cx: float = 0.0
+    cb: float = 0.0
     cn2: float = 0.0
     split_input: bool = False
     gm10: float = 0.0
@@ -98,7 +101,7 @@ class LoopParameters:
         if self.gm_dyn >= self.g_ng:
             raise ValueError(f"LoopParameters.gm_dyn = {self.gm_dyn!r}: must stay below g_ng = {self.g_ng!r}, "
                              "else the dynamic bias latches the pass gate")
-        for name in ("c1", "cc2", "cx", "cn2", "gm10", "c_ng", "cgd_p", "gm_dyn"):
+        for name in ("c1", "cc2", "cx", "cb", "cn2", "gm10", "c_ng", "cgd_p", "gm_dyn"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and value >= 0 and math.isfinite(value)):
                 raise ValueError(f"LoopParameters.{name} = {value!r}: must be a number of at least 0")
@@ -131,7 +134,7 @@ def _matrices(p):
 
     # sense nodes: the diodes, their gate loads and the two capacitors
     g[nb, nb] = p.gm4
-    c[nb, nb] = p.cx + p.cc2
+    c[nb, nb] = p.cx + p.cb + p.cc2
     c[nb, n1] = -p.cc2
     g[n2, n2] = p.gm3
     c[n2, n2] = p.cn2 + p.cc

@@ -1,17 +1,23 @@
 """signoff post scripts."""
 
 import argparse
+import math
 import os
 import sys
 import tomllib
 from pathlib import Path
 
-from . import predict
+import numpy as np
+
+from . import circuit, model, predict
 from . import sizing as sizingmod
+from . import spec as specmod
 from .errors import InputError
 from .spice import SimulationError, parse_prints
 
 CEQ_PRINTS = ("ceq_lf_pf", "fp_meas_hz")
+# Return ratios the loop bench writes, one file a load end
+LOOP_FILES = {"light": "loop_light.txt", "heavy": "loop_heavy.txt"}
 
 
 def relative_error_pct(measured, predicted):
@@ -31,8 +37,8 @@ def _env(name, kind=str):
         raise InputError("environment", name, f"not a {kind.__name__}: {raw!r}") from None
 
 
-def corner_cap(limits_path, corner):
-    """The cap corner ('nom', 'high', 'low') of a named corner in the included limits file."""
+def corner_rc(limits_path, corner):
+    """The res and cap corners ('nom', 'high', 'low') of a named corner in the included limits file."""
     try:
         data = tomllib.loads(Path(limits_path).read_text())
     except OSError as e:
@@ -41,8 +47,12 @@ def corner_cap(limits_path, corner):
         raise InputError(limits_path, "(file)", f"not valid TOML: {e}") from None
     for c in data.get("corner", []):
         if c.get("name") == corner:
-            return c.get("cap", "nom")
+            return c.get("res", "nom"), c.get("cap", "nom")
     raise InputError(limits_path, "corner", f"no corner named '{corner}'")
+
+
+def corner_cap(limits_path, corner):
+    return corner_rc(limits_path, corner)[1]
 
 
 def conditions(limits_path):
@@ -93,6 +103,87 @@ def ceq(args):
         print(f"{name} = {value:.6g}")
 
 
+def read_return_ratio(path):
+    """Frequencies (Hz) and the complex return ratio from an ngspice wrdata file of one complex vector
+    (columns: frequency, real, imaginary). A missing, short, garbled or non-finite file is an error."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as e:
+        raise SimulationError(f"{path}: cannot be read: {e.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(x) for x in fields]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if len(values) != 3:
+            raise SimulationError(f"{path}:{number}: {len(values)} columns, expected frequency, real, imaginary")
+        rows.append(values)
+    if len(rows) < 3:
+        raise SimulationError(f"{path}: {len(rows)} rows, too few for a sweep")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def margin_figures(end, f, t):
+    """The measured margins of one load end, least phase margin over every unity crossing."""
+    try:
+        m = model.phase_margin(f, t)
+    except ValueError as e:
+        raise SimulationError(f"loop at {end} load: {e}") from None
+    figures = {f"pm_{end}_deg": m.pm_deg, f"ugf_{end}_hz": m.ugf_hz, f"crossings_{end}": m.crossings}
+    if math.isfinite(m.gm_db):
+        figures[f"gm_{end}_db"] = m.gm_db
+    return figures
+
+
+def loop_conditions(limits_path):
+    corner = _env("SIGNOFF_CORNER")
+    res, cap = corner_rc(limits_path, corner)
+    return circuit.Conditions(process=_env("SIGNOFF_PROCESS"), temp_c=_env("SIGNOFF_TEMP", float),
+                              vin=_env("SIGNOFF_VDD", float), ibias_scale=_env("SIGNOFF_IBIAS_SCALE", float),
+                              res_corner=res, cap_corner=cap)
+
+
+def predicted_pm(ldo, cond, load):
+    """The model's least phase margin at one condition and load."""
+    try:
+        op = ldo.operating_point(cond, load)
+    except ValueError as e:
+        raise InputError("prediction", cond.name, f"no operating point at {load:g} A: {e}") from None
+    f = model.frequencies(0.1, 1e9, 50)
+    return model.phase_margin(f, model.loop_gain(ldo.loop_parameters(op), 2j * math.pi * f)).pm_deg
+
+
+def loop(args):
+    """Measure both load ends' margins from the return ratios in $SIGNOFF_DIR, predict them for the run's
+    own conditions and print the figures and the errors as `name = value`."""
+    # Measure the margins
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    figures = {}
+    for end, name in LOOP_FILES.items():
+        figures.update(margin_figures(end, *read_return_ratio(run_dir / name)))
+
+    # Predict them for the run's conditions from the gm/ID tables
+    spec = specmod.load(args.spec)
+    sizing = sizingmod.load(args.sizing)
+    cond = loop_conditions(args.limits)
+    ldo = circuit.Ldo(sizing, circuit.Tables(args.tables, kit=sizing["kit"]), spec)
+    for end, load in (("light", spec["load"]["min_a"]), ("heavy", spec["load"]["max_a"])):
+        predicted = predicted_pm(ldo, cond, load)
+        figures[f"pm_{end}_pred_deg"] = predicted
+        figures[f"pm_{end}_err_deg"] = abs(predicted - figures[f"pm_{end}_deg"])
+
+    # Print them
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m arimul.post", description=__doc__)
     sub = p.add_subparsers(dest="bench", required=True)
@@ -101,6 +192,12 @@ def main(argv=None):
     c.add_argument("--sizing", default="designs/ldo.sizing.yaml")
     c.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
     c.set_defaults(func=ceq)
+    lp = sub.add_parser("loop", help="the loop's margins at both load ends against the prediction")
+    lp.add_argument("--limits", default="signoff/ldo.limits.toml")
+    lp.add_argument("--spec", default="specs/ldo.yaml")
+    lp.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+    lp.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
+    lp.set_defaults(func=loop)
     args = p.parse_args(argv)
     try:
         args.func(args)

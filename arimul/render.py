@@ -14,7 +14,22 @@ OUTPUTS = (
     ("capmult.spice.j2", "netlist/capmult.spice", "*"),
     ("ceq.sp.j2", "benches/ceq.sp", "*"),
     ("capmult.tcl.j2", "layout/capmult.tcl", "#"),
+    ("ldo.spice.j2", "netlist/ldo.spice", "*"),
+    ("loop.sp.j2", "benches/loop.sp", "*"),
+    ("dc.sp.j2", "benches/dc.sp", "*"),
+    ("dropout.sp.j2", "benches/dropout.sp", "*"),
+    ("line.sp.j2", "benches/line.sp", "*"),
+    ("load_step.sp.j2", "benches/load_step.sp", "*"),
 )
+
+# Sweeps and windows of the testbenches (SI units)
+BENCHES = {
+    "dropout.sp.j2": {"start_v": 1.0, "step_v": 0.002, "drop_fraction": 0.01},
+    "line.sp.j2": {"step_v": 0.01},
+    # Each window after an edge is fixed, because 10 uA discharges 1 uF at only 10 mV/ms
+    "load_step.sp.j2": {"up_s": 20e-6, "down_s": 220e-6, "stop_s": 420e-6, "edge_s": 1e-6, "step_s": 50e-9,
+                        "settle_band_v": 0.01},
+}
 
 
 def um(x):
@@ -64,7 +79,7 @@ def render_all(spec_path, sizing_path, out_dir):
     ctx = context(spec, sizing)
     texts = []
     for template, rel, leader in OUTPUTS:
-        body = env.get_template(template).render(ctx)
+        body = env.get_template(template).render(dict(ctx, bench=BENCHES.get(template, {})))
         texts.append((Path(out_dir) / rel, header(template, leader, spec_path, sizing_path) + body))
 
     # Write them

@@ -52,6 +52,7 @@ class Choice:
     l_m3: float = 8e-6
     m3_fingers: int = 8
     l_m4: float = 2e-6
+    cb_units: int = 3
     cascode_per_kx: int = 2
     l_cascode: float = 1e-6
     native_fingers: int = 2
@@ -91,6 +92,7 @@ def document(spec, choice, ibias):
                          finger=WIDE_FINGER),
         "Cc": {"model": MIM, "w": CC_UNIT, "l": CC_UNIT, "m": choice.cc_units},
         "Cc2": {"model": MIM, "w": choice.cc2_side, "l": choice.cc2_side, "m": 1},
+        "Cb": {"model": MIM, "w": CC_UNIT, "l": CC_UNIT, "m": choice.cb_units},
         "Cz": {"model": MIM, "w": 30e-6, "l": 30e-6, "m": 1},
         "Rz": {"model": POLY, "w": FILTER_W, "l": 40e-6, "segments": 10},
         "Rf1": {"model": POLY, "w": DIVIDER_W, "l": choice.divider_l, "segments": DIVIDER_SEGMENTS[0]},
@@ -291,6 +293,15 @@ def loop_margins(lp, f):
     return model.phase_margin(f, model.loop_gain(lp, 2j * math.pi * f))
 
 
+def robust_margins(lp, f):
+    """The margins at the least PM over the loop gain as modelled and scaled by GAIN_ERROR_DB either way.
+    A loop whose gain hovers near unity past its first crossing changes its crossings with a dB of error,
+    and the model and the testbench differ by about that much near the pair of eq. (10)."""
+    t = model.loop_gain(lp, 2j * math.pi * f)
+    scale = 10 ** (GAIN_ERROR_DB / 20)
+    return min((model.phase_margin(f, t * g) for g in (1.0, 1 / scale, scale)), key=lambda m: m.pm_deg)
+
+
 def sweep_jobs(sizing, spec, folder, corners, vins, loads):
     return [((name, temp, vin, load), sizing, spec, folder, at_vin(cond, vin), load)
             for name, temp, cond in corners for vin in vins for load in loads]
@@ -306,9 +317,9 @@ def least_margin(results, sizing, spec, f):
         name, temp, vin, load = key
         cond = op.conditions
         ldo = circuit.Ldo(sizing, None, spec)
-        q = replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond))
+        q = replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond), cb=ldo.mim("Cb", cond))
         try:
-            m = loop_margins(q, f)
+            m = robust_margins(q, f)
         except ValueError as e:
             return -math.inf, key, str(e)
         if m.pm_deg < worst[0]:
@@ -317,8 +328,10 @@ def least_margin(results, sizing, spec, f):
 
 
 def choose_compensation(spec, choice, ibias, folder, workers, report):
-    """Kx, Cc and Cc2 by the model's least PM over the load sweep at every corner, temperature and VIN
-    end. The operating points depend on Kx only, so they are found once for each Kx."""
+    """Kx, M3's fingers, Cc, Cc2 and Cb by the model's least PM over the load sweep at every corner,
+    temperature and VIN end, and past PM_TARGET_DEG by the line regulation of the tables. The operating
+    points do not depend on the capacitors, so they are found once for each Kx and M3."""
+    tables = circuit.Tables(folder, kit=spec["kit"])
     corners = corner_conditions(spec)
     vins = (spec["input"]["min_v"], spec["input"]["max_v"])
     loads = sweep_loads(spec)
@@ -326,24 +339,27 @@ def choose_compensation(spec, choice, ibias, folder, workers, report):
     best = None
     for kx, fingers in ((kx, fingers) for kx in KX_CHOICES for fingers in M3_FINGERS):
         base = replace(choice, kx=kx, m3_fingers=fingers)
+        name = f"Kx {kx}, M3 {fingers} fingers"
         sizing = document(spec, base, ibias)
         results = evaluate_all(sweep_jobs(sizing, spec, folder, corners, vins, loads), workers)
         failed = [(k, e) for k, (op, lp, e) in results.items() if lp is None]
         if failed:
             key, error = failed[0]
-            report(f"  Kx {kx}, M3 {fingers} fingers: {len(failed)} points do not regulate, first {key}: {error}")
+            report(f"  {name}: {len(failed)} points do not regulate, first {key}: {error}")
             continue
-        for units in CC_UNITS:
-            for side in CC2_SIDES:
-                candidate = replace(base, cc_units=units, cc2_side=side)
-                pm, key, margins = least_margin(results, document(spec, candidate, ibias), spec, f)
-                area = units * CC_UNIT ** 2 + side ** 2
-                rank = (round(pm, 1), -area)
-                if best is None or rank > best[0]:
-                    best = (rank, candidate, pm, key)
-        report(f"  Kx {kx}, M3 {fingers} fingers: best so far Kx {best[1].kx}, M3 {best[1].m3_fingers} fingers, "
-               f"{best[1].cc_units} Cc units, Cc2 {best[1].cc2_side * 1e6:g} um, least PM {best[2]:.1f} deg at "
-               f"{best[3]}")
+        line, _ = line_regulation(spec, sizing, tables, corners)
+        for units, side, units_b in ((u, s, b) for u in CC_UNITS for s in CC2_SIDES for b in CB_UNITS):
+            candidate = replace(base, cc_units=units, cc2_side=side, cb_units=units_b)
+            pm, key, margins = least_margin(results, document(spec, candidate, ibias), spec, f)
+            area = (units + units_b) * CC_UNIT ** 2 + side ** 2
+            # Past the target, take the better line regulation, then the smaller MiM
+            rank = (round(min(pm, PM_TARGET_DEG), 1), -round(line * 1e3, 2), -area, round(pm, 1))
+            if best is None or rank > best[0]:
+                best = (rank, candidate, pm, key)
+        chosen = best[1]
+        report(f"  {name}: line {line * 1e3:.2f} mV/V; best so far Kx {chosen.kx}, M3 {chosen.m3_fingers} "
+               f"fingers, {chosen.cc_units} Cc units, Cc2 {chosen.cc2_side * 1e6:g} um, {chosen.cb_units} Cb units, "
+               f"least PM {best[2]:.1f} deg at {best[3]}")
     if best is None:
         raise Refused("no Kx regulates at every corner of the load sweep")
     return best[1], best[2], best[3]
@@ -352,7 +368,13 @@ def choose_compensation(spec, choice, ibias, folder, workers, report):
 KX_CHOICES = (2, 4)
 M3_FINGERS = (4, 8)
 CC_UNITS = (6, 9, 12, 16, 20, 25, 30)
+# Cc2 from 7 um up: below it the test cell's own capacitance at n1 swamps (1 + Kx) Cc2
 CC2_SIDES = (7e-6, 10e-6, 14e-6, 20e-6)
+# Cb in units of Cc's 20 um square
+CB_UNITS = (2, 3, 4)
+# Loop-gain error either way that the least PM must survive, and the PM that suffices with it
+GAIN_ERROR_DB = 3.0
+PM_TARGET_DEG = 55.0
 
 
 def choose_pass(spec, choice, ibias, tables, report):
@@ -387,7 +409,7 @@ def point_figures(ldo, op, lp, f):
     zeta, f_pair = model.closed_loop_damping(lp)
     poles = model.open_loop_poles(lp)
     cond = op.conditions
-    ceq = model.ceq_effective(lp.kx, lp.cc2, lp.gm4, 1e3, lp.cx) + lp.c1
+    ceq = model.ceq_effective(lp.kx, lp.cc2, lp.gm4, 1e3, lp.cx + lp.cb) + lp.c1
     out = {
         "pm_deg": m.pm_deg, "gm_db": m.gm_db if math.isfinite(m.gm_db) else None, "crossings": m.crossings,
         "ugf_hz": m.ugf_hz, "p1_hz": abs(poles[0]) / (2 * math.pi), "p2_hz": abs(poles[1]) / (2 * math.pi),

@@ -26,7 +26,10 @@ names its row in ``signoff/pending``.
        5 mA and every ss temperature, with n1 at least 0.1 V above its floor.
      - A testbench figure of ng's minimum, and line regulation and dropout at ss -40, 27 and 85 C on the
        schematic.
-     - Not built yet (``ldo:spec:dropout*``, ``ldo:spec:line_reg*``).
+     - Met on the schematic at every corner (``signoff run signoff/ldo.toml, 2026-12-23``). Dropout is at most 151 mV (ss 85 C) and line
+       regulation at most 4.83 mV/V (ss -40 C, 5 mA). The dropout testbench prints ng where VOUT is 1 %
+       low (``ng_dropout_mv``): 141 to 267 mV at ss, because the 2,000 um pass device carries 5 mA well
+       before the sink pulls ng to its floor. Both rows stay open until the LDO is drawn and extracted.
    * - DR-2
      - At ff, 85 C, VIN 1.8 V and no load, IBIAS x1.2 turns 7.0 uA of mirrored current into 8.4 uA, and the
        divider at R low draws 1.2 uA. A pass off current of 2 to 3 uA lifts VOUT, and the total passes the
@@ -40,7 +43,8 @@ names its row in ``signoff/pending``.
        ``::test_off_current_just_over_half_the_divider_is_refused``, each with the case 1 nA or one 0.1 um
        divider step either side). The committed sizing gives 8.71 uA at ff 85 C, 1.8 V, with the pass
        device leaking 1.68 uA into a divider of 3.92 uA (``make size``, 2026-12-23). The mirrored currents
-       are 3.0 uA nominal in the amplifier. The dc testbench is not built yet (``ldo:spec:iq*``).
+       are 3.0 uA nominal in the amplifier. The dc testbench gives at most 8.24 uA, at ff 85 C and VIN
+       1.8 V, on the schematic (``signoff run signoff/ldo.toml``, 2026-12-23).
    * - DR-3
      - At ss, gM4 x0.8 from IBIAS and the MiM at +11 % put the measured pole at 0.72 of a nominal
        prediction, an error of 28 % against 20 %. The sense node's gate capacitance, (1 + Kx) Cgs4, lowers
@@ -67,8 +71,10 @@ names its row in ``signoff/pending``.
      - ``arimul.model.phase_margin`` takes the least over every crossing and reports the gain margin and the
        count (``tests/test_model.py::test_phase_margin_takes_the_least_of_three_crossings``, worst first at
        Q 6 and worst last at Q 8, and ``::test_gain_margin_takes_the_least_of_two_crossings``). The sizing
-       chooses by it. The testbench's measure and the cc2_tenth prediction come with the loop testbench
-       (``ldo:faults:cc2_tenth``).
+       chooses by it. The loop testbench's measure does the same
+       (``tests/test_loop_measure.py::test_least_margin_over_three_crossings``, both orders, on ideal
+       networks in ngspice). The model predicts that Cc2 at a tenth raises the least PM at 5 mA from 104.1
+       to 108.5 deg, so the fault cannot fail ``pm_heavy`` and is a listed miss (``ldo:faults:cc2_tenth``).
    * - DR-5
      - The native follower sits at VGS -0.03 to -0.42 V and VSB 0.3 to 1.6 V. A table of VGS 0 to 1.8 V
        and VSB 0 and 0.4 V clamps silently and sizes the pass device at about half the width it needs.
@@ -134,7 +140,8 @@ names its row in ``signoff/pending``.
      - A second probe at the pass gate on the schematic, which cuts both loops, and an own binding ringing
        row after a small load step at each tested load.
      - The ringing row and the pass-gate probe.
-     - Not built yet (``arimul:review:minor_loop``).
+     - Not built yet. The Cb review's scratch probe at the pass gate gave 31 to 35 deg at 5 mA (case R5-1,
+       ``arimul:review:minor_loop``).
    * - R2-3
      - At ff 85 C, VIN 1.55 V, with its gate at VIN, the disabled pass device (W 800 to 1,000 um, L 1 um)
        leaks about ten times the 100 nA allowed for the start-up block and the disabled LDO together.
@@ -161,8 +168,12 @@ names its row in ``signoff/pending``.
        small-signal model gave 45 to 79 deg at every corner with ro1 doubled, Kx 2, Cc about 24 pF (about
        12,000 um2 of MiM) and Cc2 0.25 to 0.5 pF.
      - ``pm_sweep`` and ``pm_heavy`` on the schematic, and the model's least PM against the testbench.
-     - Not built yet. Its parts come with the stability work (``arimul:size:ldo``,
-       ``ldo:spec:pm_sweep*``, ``ldo:spec:pm_heavy*``).
+     - The loop testbench found the first sizing at 35.8 to 41 deg at 5 mA, because past the zero of Cc the
+       return ratio sits near 0 dB up to a pair of zeta 0.13. Cc, Cc2 and Kx do not move that level. Cb
+       (case R5-1) damps the pair, and the sizing now holds the model's least PM with the loop gain scaled
+       by 3 dB either way. On the schematic PM is 103.6 to 112.7 deg at 5 mA and 80.2 to 88.1 deg at 10 uA,
+       with the model within 1.9 deg (``signoff run signoff/ldo.toml``, 2026-12-23). Row ``pm_sweep`` has
+       no testbench yet (``ldo:spec:pm_sweep*``).
    * - R3-2
      - With the mended sizing at 5 mA, PM is 69 deg at the VSNS probe and the gain margin is over 9 dB, yet
        the least-damped closed-loop pair has zeta 0.17 at 93 kHz (0.22 at ss, 0.15 at ff), a half-period
@@ -202,9 +213,10 @@ names its row in ``signoff/pending``.
        widens the pass device until it does. The divider grows with the off current.
      - ``tests/test_size.py::test_choose_pass_is_the_narrowest_with_headroom``, and the line and dropout
        testbenches.
-     - The sizing takes 2,000 um and keeps 102 to 170 mV (``make size``, 2026-12-23). Line regulation by
-       the table model is 5.84 mV/V, still over the limit (``ldo:spec:line_reg*``,
-       ``arimul:size:vout_step``).
+     - The sizing takes 2,000 um and keeps 102 to 170 mV (``make size``, 2026-12-23). On the schematic
+       line regulation is at most 4.83 mV/V and dropout at most 151 mV (``signoff run
+       signoff/ldo.toml``, 2026-12-23). The table model's 5.71 mV/V is a listed miss
+       (``arimul:size:vout_step``).
    * - R4-2
      - The dynamic bias is positive feedback with an unbounded gain. With a sense ratio of 50 and a sink
        ratio of 8, n1(ng) falls between ng 0.55 and 0.83 V at tt 27 C, VIN 1.5 V, so the buffer has two
@@ -215,8 +227,12 @@ names its row in ``signoff/pending``.
        corner, temperature and VIN end. A low-pass filter (Rz, Cz) keeps the positive feedback out of the
        loop's band.
      - ``tests/test_size.py::test_buffer_folds_with_a_strong_dynamic_sink``, and a start-up transient.
-     - The committed buffer does not fold. Scratch loop runs still found a latched or non-physical
-       operating point in 6 of 54 runs (``arimul:review:buffer_latch``).
+     - The committed buffer does not fold. The non-physical operating points came from the kit's
+       res_xhigh_po model, whose body resistance turns negative near 76 V a segment, so the divider and the
+       Rz chain have false solutions. Every testbench now finds its LDOs unloaded, ramps the loads up in a
+       transient and solves from there, and stops when FB is more than 50 mV from VREF or a node leaves
+       -0.1 to 2.0 V. All runs of ``signoff run signoff/ldo.toml`` regulate. A start-up transient is not
+       built yet (``arimul:review:buffer_latch``).
    * - R4-3
      - Shortening M4/M8 to lower ro1 drops the amplifier's gain to 289 to 299, and line regulation at 5 mA
        to 5.70 to 7.55 mV/V, in the reviewer's closed-loop DC runs.
@@ -225,7 +241,9 @@ names its row in ``signoff/pending``.
        go to L 8 um, where M7's VSD moves with VIN. The phase margin near k = 1 comes from Cc, Cc2 and M3's
        width instead.
      - The line testbench.
-     - Not built yet (``ldo:spec:line_reg*``). The table model gives 5.84 mV/V at ss -40 C, 5 mA.
+     - Met on the schematic: 4.47 mV/V at 10 uA and 4.83 mV/V at 5 mA, worst at ss -40 C
+       (``signoff run signoff/ldo.toml``, 2026-12-23). The table model gives 5.71 mV/V and stays a listed
+       miss (``arimul:tests:test_sizing_meets_the_line_regulation_limit``).
    * - R4-4
      - EN low cuts only the IBIAS mirrors. The sense loop needs no bias, so with a latching buffer EN low
        left ng at 0.63 V and 18.1 mA in the pass device at ff 85 C, 1.8 V. The IBIAS current also keeps
@@ -234,7 +252,9 @@ names its row in ``signoff/pending``.
      - EN low also grounds the dynamic sink's gates (M15's node and the filter node), and the IBIAS
        current is left to the bias source, which the start-up block turns off.
      - An EN-low operating point at every corner once the LDO's netlist exists.
-     - Not built yet (``arimul:review:enable_dynamic``).
+     - ``tests/test_ldo_netlist.py::test_enable_low_cuts_the_dynamic_sink_and_the_pass_gate`` at tt 27 C,
+       VIN 1.2 and 1.8 V: ng and n1 at VIN, the sink's gates at VSS, VOUT under 3 mV into 1 Mohm. The other
+       corners are not run.
    * - R4-5
      - With a 2/1 um cascode gated at VREF, M5 and M6 sit at 19 and 20 mV at ss -40 C, and line regulation
        at 10 uA gets worse with the cascode (9.91 mV/V) than without it (6.99).
@@ -243,4 +263,85 @@ names its row in ``signoff/pending``.
        ff 85 C in the table model. A self-biased cascode was tried in a scratch run and gave n6 of 45 to
        88 mV, worse, so VREF stays.
      - The line testbench.
-     - Not built yet (``ldo:spec:line_reg*``).
+     - Met on the schematic, at most 4.47 mV/V at 10 uA (ss -40 C, ``signoff run signoff/ldo.toml``,
+       2026-12-23).
+   * - R5-1
+     - The VSNS probe at 5 mA reads 108 to 111 deg with Cb, but a scratch probe at the pass gate, which breaks
+       both loops, gives 31.9 deg at ss -40 C, 1.2 V and 30.8 deg at ff 85 C, 1.8 V (12.7 and 15.6 deg without
+       Cb), and 34.9 to 41.2 deg at 700 uA. A 2 % load step at 5 mA rings at 160 to 180 kHz with a peak ratio
+       of 0.42 to 0.44, against 0.23 for a 45 deg loop.
+     - high
+     - Cb stays, because it doubles the pass-gate margin and halves the ringing. The pair formed through Cc
+       and n2 needs its own damping, and the sizing must hold the lower of the two probes and the ringing row.
+       That work comes with the pass-gate probe and the ringing row.
+     - The pass-gate probe and the ringing row at ss -40 C, 1.2 V and ff 85 C, 1.8 V, at 700 uA and 5 mA.
+     - Not built yet (``arimul:review:minor_loop``). The figures are the reviewer's scratch runs on the
+       schematic.
+   * - R5-2
+     - With Cb, a VIN ramp from 0 in 100 us at 10 uA overshoots VOUT to 1.033 V at ss -40 C, 1.2 V and 1.056 V
+       at tt 27 C, 1.5 V (0.999 and 1.000 V without Cb), and VOUT is still 22 and 44 mV high after 1 ms. An EN
+       step at ss -40 C gives 1.012 V. Cb holds nb at VIN while the tail slews it, about 7 us by hand.
+     - medium
+     - The start-up block soft-starts VREF or holds the amplifier for longer than nb's slew. No binding row
+       covers it today.
+     - The start-up testbench with a VIN ramp and an EN step at every corner, at 10 uA and no load.
+     - Not built yet (``arimul:review:startup_overshoot``, ``arimul:bench:startup``).
+   * - R5-3
+     - Past the first crossing at 5 mA, |T| at VSNS peaks 3.0 dB below unity at ss and ff. With the loop gain
+       scaled by +6 dB PM falls to 47 deg (ss) and 40 deg (ff). The sizing's 3 dB allowance leaves no margin
+       for mismatch and extraction.
+     - medium
+     - Hold the plateau at least 6 dB under unity and print it from the loop testbench. The sizing keeps 3 dB
+       for now, because no candidate of its grid held 55 deg with more.
+     - The extracted loop sweep at ss and ff.
+     - Not met (``arimul:review:plateau_margin``).
+   * - R5-4
+     - Without Cb the capacitor-multiplier test cell checks a pole at 3.63 MHz that the LDO no longer has
+       (263 kHz with Cb at tt 27 C), so ceq_pole_err proves nothing about the LDO's multiplier, and the loss
+       conductance that damps the pair (0.23 uS at 180 kHz with Cb, 0.03 uS without) is checked nowhere.
+     - medium
+     - None yet. Cb was drawn in the test cell with the prediction fp = gM4 / (2 pi (Cc2 + Cx + Cb)), and
+       DRC, LVS and ceq_err passed (at most 17.4 %). The locked row ceq_pole_err then missed in all 18 runs
+       (26.2 to 28.1 %), because with Cx + Cb about 33 times Cc2 the frequency where Im(Y)/omega falls to
+       half sits at 1.28 fp, while the measured frequency agreed with that half-value point within 1.3 %.
+       The row compares against fp itself, so the cell keeps the multiplier's core (M4, M8, Cc2) without
+       Cb, and the LDO's loop testbench covers Cb's effect.
+     - ``signoff run signoff/capmult.toml`` with and without Cb in the cell.
+     - Open (``arimul:review:capmult_cb``). With Cb the cell ended SIGNOFF FAIL on ceq_pole_err
+       (2026-12-23, working tree). Without it the cell signs off, and on the LDO the model's PM is within
+       1.9 deg of the loop testbench at both load ends.
+   * - R5-5
+     - The 10 uA to 5 mA step in 1 us undershoots 14.3 mV at ss -40 C, 1.2 V and 14.9 mV at ff 85 C, 1.8 V
+       with Cb (15.2 mV without), against 50 mV.
+     - low
+     - None needed. The ringing after the step is case R5-1.
+     - The load-step testbench.
+     - Met on the schematic, at most 19.1 mV at ss 85 C, 1.2 V (``signoff run signoff/ldo.toml``, 2026-12-23).
+   * - R5-6
+     - PSRR at 10 kHz is 27.9 dB at ss and 31 to 33 dB at ff, the same with and without Cb within 0.05 dB,
+       against the 40 dB stretch row.
+     - low
+     - None for Cb: its bottom plate on VIN keeps VIN ripple off M8's gate. The PSRR row itself is not met.
+     - The PSRR testbench.
+     - Not built yet (``arimul:bench:psrr``). The figures are the reviewer's scratch runs.
+   * - R5-7
+     - Coupling between n1 and nb adds directly to Cc2 (about 0.1 pF), so 10 fF of wiring between them moves
+       Cc2 by 10 %.
+     - low
+     - Keep n1's routing off Cb and its strap.
+     - C(n1, nb) in the extracted netlist, then both loop probes and the PM-error rows after extraction.
+     - Not built yet (the LDO's layout).
+   * - R5-8
+     - Cc and Cb are 34 plates of 20 x 20 um, about 13,600 um2 before spacing, and a larger Cb (6.5 to 13 pF)
+       would add 1,600 to 4,800 um2, against 40,000 um2.
+     - low
+     - None yet. The area row decides.
+     - Row ``area`` after layout.
+     - Not built yet (``ldo:spec:area*``).
+   * - R5-9
+     - Mismatch moves M4's current, and with it the pole at nb, by a few percent, and the MiM corner moves Cb
+       and Cc together.
+     - low
+     - None. The ss and ff runs already use R and C high and low.
+     - The 40-sample mismatch run with the pass-gate probe at 5 mA.
+     - Not built yet (``arimul:review:minor_loop``).

@@ -379,3 +379,23 @@ def test_figures_refuse_garbled_input(call):
     print("damping, cc_for_damping, mim_area_saved: garbled input is refused")
     with pytest.raises(ValueError):
         call()
+
+
+def test_cb_adds_to_the_sense_node_and_lowers_the_multiplier_pole():
+    print("Cb of 2 pF at nb: the loop gain equals one with Cx raised by 2 pF, and differs from one without")
+    base = replace(HEAVY, cc2=0.1e-12, gm4=4e-6, cx=0.2e-12)
+    f = model.frequencies(1e3, 1e7, 20)
+    s = 2j * math.pi * f
+    with_cb = model.loop_gain(replace(base, cb=2e-12), s)
+    as_cx = model.loop_gain(replace(base, cx=2.2e-12), s)
+    without = model.loop_gain(base, s)
+    assert np.allclose(with_cb, as_cx, rtol=1e-12)
+    assert np.max(np.abs(with_cb / without - 1)) > 0.01
+
+    # Check the pole by hand: gM4 / (2 pi (Cc2 + Cx + Cb)) = 4 uS / (2 pi 2.3 pF) = 276.8 kHz
+    assert model.ceq_pole_hz(0.1e-12, 4e-6, 0.2e-12 + 2e-12) == pytest.approx(276.8e3, rel=1e-3)
+
+
+def test_negative_cb_is_refused():
+    with pytest.raises(ValueError, match="cb"):
+        replace(HEAVY, cb=-1e-12)

@@ -7,10 +7,12 @@ after "Design of an LDO with capacitor multiplier", Journal of Semiconductors 31
 in SI units throughout.
 
 So far the tool makes the gm/ID tables, sizes the whole LDO from the specification with the paper's
-equations, and carries the capacitor-multiplier test cell from specification to sign-off. The test cell is
-the LDO's Cc2 multiplier, device for device, and `doc/capmult.md` describes it. `doc/ldo.md` describes the
-LDO as sized and what its model predicts. Everything that is not built or not met yet is listed, a row
-each, in `signoff/pending`.
+equations, renders its netlist and testbenches, and carries the capacitor-multiplier test cell from
+specification to sign-off. The test cell is the core of the LDO's Cc2 multiplier, device for device, and
+`doc/capmult.md` describes it. `doc/ldo.md` describes the LDO as sized, its testbenches and their results
+on the schematic. The LDO is not drawn yet, so `signoff run signoff/ldo.toml` holds every row on the
+schematic and ends SIGNOFF OPEN, not PASS. Everything that is not built or not met yet is
+listed, a row each, in `signoff/pending`.
 
 ## Set-up and use
 
@@ -28,6 +30,7 @@ these targets:
 | `make lut` | makes the gm/ID tables in `build/lut/` (`arimul lut`, a process pool over every core, about 80 s on two) |
 | `make size` | sizes the LDO into `build/size/ldo.sizing.yaml` (`arimul size`, a few minutes on two cores) |
 | `make render` | renders afresh into `build/render/` |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the LDO's takes about 5 minutes on eight cores) |
 | `make views` | renews the committed sizing, netlists, testbenches and layout scripts from the fresh ones |
 | `make gds` | runs Magic on the layout scripts into `build/gds/` |
 | `make pytest` | runs the tests and prints each test's name and result |
@@ -48,6 +51,7 @@ these targets:
 | `designs/ldo.sizing.yaml` | device sizes and the model's predictions, written by `arimul size` |
 | `arimul/` | the package (`spec`, `lut`, `circuit`, `model` with the paper's equations, `size`, `sizing`, `kit`, `predict`, `post`, `render`) |
 | `arimul/templates/` | Jinja2 templates of the netlists, testbenches and Magic layout scripts |
+| `netlist/ldo.spice`, `benches/*.sp` | the LDO's netlist and its testbenches (loop, dc, dropout, line, load_step) |
 | `netlist/`, `benches/`, `layout/` | rendered views, committed, each with a first line that names its generator |
 | `signoff/` | signoff configurations, the locked limits files and the pending list |
 | `doc/` | the design notes (`doc/ldo.md`, `doc/capmult.md`) and the design review table (`doc/design_review.rst`) |

@@ -5,7 +5,8 @@ into 1 uF. It follows "Design of an LDO with capacitor multiplier" (Journal of S
 an error amplifier whose Kx mirrors multiply the Miller capacitor Cc (through the diode M3) and the
 capacitor Cc2 at n1 (through the diode M4), a buffer that drives the pass gate ng, and a pfet pass device.
 `arimul size` chooses every size from the specification and the gm/ID tables and writes
-`designs/ldo.sizing.yaml`; the netlist, benches and layout come from that file in later steps.
+`designs/ldo.sizing.yaml`. `arimul render` writes the netlist `netlist/ldo.spice` (subcircuit `ldo`) and
+the testbenches from it.
 
 ## Ports
 
@@ -26,6 +27,7 @@ capacitor Cc2 at n1 (through the diode M4), a buffer that drives the pass gate n
 | M14, M9, M11 | IBIAS diode, the tail (2 x IBIAS) and the buffer's static sink (2 x IBIAS) |
 | M1, M2 | nfet_01v8_lvt input pair, VREF and FB |
 | M3/M7, M4/M8 | pfet_01v8_lvt diodes and their Kx mirrors; Cc from VOUT to n2 (M3), Cc2 from n1 to nb (M4) |
+| Cb | MiM from nb to VIN, which lowers the Cc2 multiplier's pole |
 | M5/M6, M5C/M6C | the nfet mirror that folds M7's current onto n1, cascoded, both cascode gates at VREF |
 | M10 | native nfet_03v3_nvt follower, gate n1, source ng |
 | M12, M15, M13, M16 | the dynamic bias: M12 senses the pass current (gate ng, 1/100 of Mp), M15 takes it, M13 sinks a copy from ng through M16, which limits it |
@@ -34,8 +36,8 @@ capacitor Cc2 at n1 (through the diode M4), a buffer that drives the pass gate n
 | Rf1, Rf2 | res_xhigh_po divider, 4 and 6 equal segments |
 | MEN1 to MEN5, MEI1, MEI2 | enable switches and the EN inverter |
 
-Note that the amplifier, the buffer and the pass device differ from the first plan in five places, each
-for a reason that a single-device run or a scratch simulation showed:
+Note that the amplifier, the buffer and the pass device differ from the first plan in six places, each
+for a reason that a single-device run or a simulation showed:
 
 - M6 is cascoded. The pass gate follows VIN, so n1 does too, and M6's VDS moves by the whole VIN step.
   nfet_01v8_lvt has an Early voltage of only 11 to 20 V even at L 4 to 8 um, which alone would use up
@@ -50,6 +52,11 @@ for a reason that a single-device run or a scratch simulation showed:
 - The pass device is 2,000 um wide, in fingers of 10 um. With narrower fingers, sky130's edge leakage
   raises the off current per width about 2.6 times (0.84 nA/um at 10 um against 2.17 nA/um at 2 um,
   ff 85 C, gate at VIN), and the kit's pfet models end at 1 mm a device, so Mp is 20 devices of 100 um.
+- Cb (3.25 pF) sits on the sense node nb. Without it the loop testbench found 35.8 to 41 deg at 5 mA.
+  Past the zero of Cc the return ratio stays near 0 dB up to the pair of eq. (10), whose zeta is about
+  0.13, and Cc, Cc2 and Kx do not move that level (it goes as beta gm2 / gM3). Cb lowers the multiplier's
+  pole gM4 / (2 pi (Cc2 + Cx + Cb)) from about 3 MHz to about 260 kHz, near the pair, where the real part
+  of eq. (2)'s Ceq damps it. Cb carries no DC current, so Iq, dropout and line regulation do not change.
 - The divider draws about 3.9 uA at the worst corner instead of 1.2 to 1.7 uA, because the wider pass
   device leaks 1.68 uA there and the divider must take at least twice that.
 
@@ -65,7 +72,12 @@ for a reason that a single-device run or a scratch simulation showed:
 | divider | the longest segment whose current at ff 85 C, VIN 1.8 V, R low is at least twice the pass device's off current; ngspice applies res_xhigh_po's temperature coefficients to its heads only, not to its body, so the segment is taken at 25 C, which gives the lower current |
 | Iq | at no load, ff 85 C, VIN 1.8 V and IBIAS x1.2 it must stay within the 10 uA limit, else the sizing is refused |
 | buffer | n1 must rise with ng at every corner, temperature and VIN end, else the buffer has two states and the sizing is refused |
-| compensation | Kx (2 or 4), M3's fingers, the Cc array and Cc2 by the model's least phase margin over the load sweep (10 uA to 5 mA, five loads a decade) at every corner, temperature and VIN end |
+| compensation | Kx (2 or 4), M3's fingers, the Cc array, Cc2 and the Cb array by the model's least phase margin over the load sweep (10 uA to 5 mA, five loads a decade) at every corner, temperature and VIN end, with the loop gain also scaled by 3 dB either way; among the candidates at 55 deg or more, the best line regulation of the tables, then the least MiM |
+
+The 3 dB allowance is there because the heavy-load return ratio can run close to unity past its first
+crossing, where a dB of model error changes the crossings and the least phase margin by tens of degrees.
+Cc2 is kept at 7 um or more, because below that the test cell's own capacitance at n1 swamps
+(1 + Kx) Cc2 and the cell can no longer measure the multiplier.
 
 The operating point at each condition comes from the tables alone: the bias diode, the pair's split that
 balances n1, the mirrors and cascodes at their own drain voltages, the pass gate for the load, the sense
@@ -77,51 +89,93 @@ prints the model's figures at one condition.
 
 ## Predicted figures
 
-From `make size` on 2026-12-23 with eight workers, the run that wrote the committed sizing file:
+From `make size` on 2026-12-23 with seven workers, the run that wrote the committed sizing file:
 
 | figure | value | condition |
 |---|---|---|
 | Iq at no load | 8.71 uA | ff 85 C, VIN 1.8 V |
 | pass off current | 1.68 uA | same |
 | n1 above n6 | 102 to 170 mV | ss, VIN 1.2 V, 5 mA |
-| least PM, search | 46.0 deg | ss 27 C, VIN 1.8 V, 5 mA |
-| least PM over the sweep | 44.4 deg | ss 27 C, VIN 1.8 V, 5 mA |
-| PM at 10 uA | 81.2 to 88.6 deg | every corner |
-| line regulation (tables) | 5.84 mV/V | ss -40 C, 5 mA |
+| least PM of the search, loop gain +-3 dB | 57.3 deg | ff 27 C, VIN 1.8 V, 2.1 mA |
+| PM at 10 uA | 80.5 to 88.1 deg | every corner |
+| PM at 5 mA | 104.1 to 112.2 deg | every corner |
+| least PM over the sweep | 68.8 deg | ff -40 C, VIN 1.2 V, 92 uA |
+| line regulation (tables) | 5.71 mV/V | ss -40 C, 5 mA |
 | VOUT(1.2 V) - VOUT(1.8 V) at 5 mA | -2.6 to -3.5 mV | ss |
-| Cc by eq. (12) | 3.08 pF | tt 27 C, 5 mA, zeta 0.707; the sizing uses 16.2 pF |
-| MiM saved against plain Miller capacitors | 24,600 um2 | (1 + Kx) Cc2 and Kx Cc |
+| Cc by eq. (12) | 2.91 pF | tt 27 C, 5 mA, zeta 0.707; the sizing uses 24.4 pF |
 
 The paper compares its 20 pF of Cc with 99 pF for nested Miller compensation, but gives no gm values, so
 that comparison is context only.
 
 The table model applies the kit's temperature coefficients to the whole divider, where ngspice applies
-them to the resistor heads only, so its Iq at 85 C is about 0.5 uA above what ngspice will show.
+them to the resistor heads only, so its Iq at 85 C is about 0.5 uA above what ngspice shows. Its line
+regulation is pessimistic too: the line testbench gives 4.83 mV/V where the tables give 5.71.
 
-Two of these figures miss what the specification asks, and both stay on the pending list: the least
-phase margin at 5 mA and VIN 1.8 V (44.4 deg against 45) and the line regulation at 5 mA (5.84 mV/V
-against 5). The table model is pessimistic for line regulation. Its VDS grid is coarse where M8 and the
-cascode sit, and a scratch ngspice run of an earlier sizing with the same topology gave 3.7 to 4.9 mV/V
-where the table model gave 5.3 to 6.3.
+## Testbenches
 
-## Cross-check by simulation
+The testbenches are plain ngspice decks rendered from `arimul/templates/` into `benches/`, and
+`signoff/ldo.toml` runs them at tt, ss and ff, -40, 27 and 85 C and the VIN values of each row. Every
+deck feeds the LDO from `{vdd}`, draws IBIAS from VIN, ties EN to VIN and loads VOUT with an ideal current
+source and 1 uF with 10 mohm.
 
-A scratch netlist written from this sizing file (not in the repository, since the LDO's own netlist and
-testbenches are the next step) was run in ngspice with the loop broken at VSNS by a 1 GH inductor and a
-1 F injection capacitor, and with a `.nodeset` of FB at 0.6 V and VOUT at 1.0 V. It covered tt/ss/ff,
--40/27/85 C, VIN 1.2 and 1.8 V, and 10 uA, 300 uA and 5 mA, 54 runs, on 2026-12-23. The model's phase
-margin is compared with the simulated one, both taken as the least over every unity crossing.
-
-| load | model minus simulation | least simulated PM |
+| testbench | what it does | prints |
 |---|---|---|
-| 10 uA | -0.3 to +0.6 deg | 80.7 deg |
-| 300 uA | -3.9 to -1.2 deg | 68.9 deg |
-| 5 mA, VIN 1.8 V | +7.1 to +12.9 deg | 31.8 deg (ss 27 C) |
-| 5 mA, VIN 1.2 V | -0.3 to +65 deg; the model finds one crossing where the simulation finds three | 45.5 deg |
+| loop | two LDOs at 10 uA and 5 mA, each with a Tian probe at VSNS (two ac runs); the post script takes the least PM over every unity crossing and predicts it for the run's own conditions | pm_light_deg, pm_heavy_deg, ugf_*_hz, gm_*_db, crossings_*, pm_*_pred_deg, pm_*_err_deg |
+| dc | three LDOs at no load, 10 uA and 5 mA, each with its own supply | iq_ua, vout_err_pct, vout_noload_err_pct, offset_mv |
+| dropout | VIN from 1.8 down to 1.0 V at 5 mA; the highest VIN where VOUT is 1 % below its value at 1.8 V | dropout_mv, ng_dropout_mv |
+| line | VIN from 1.2 to 1.8 V at 10 uA and 5 mA | line_reg_mv_v (the worse load), line_light_mv_v, line_heavy_mv_v |
+| load_step | 10 uA to 5 mA at 20 us and back at 220 us, 1 us edges, 200 us windows | undershoot_mv, overshoot_mv, settle_us (1 % band about VOUT at the end of the window) |
 
-The heavy-load difference is larger than the 10 deg that rows pm_heavy_err allow, and the simulated phase
-margin at 5 mA misses 45 deg, so pm_heavy, pm_sweep and pm_heavy_err stay open. Six of the 54 runs did not
-reach a regulating operating point even with the `.nodeset`: their loop gain was near 1e-9, from either a
-latched state (VOUT 1.75 V, n1 near 0) or a non-physical one with the divider at hundreds of volts, which
-comes from the kit's res_xhigh_po voltage coefficient. The testbenches must start the LDO in its
-regulating state, and a start-up transient must show that it gets there by itself.
+The kit's res_xhigh_po model has a body resistance that turns negative near 76 V a segment, so the
+divider and the Rz chain have false DC solutions with nodes at hundreds of volts, and gmin or source
+stepping at 5 mA falls into them. Every deck therefore finds its LDOs unloaded by gmin stepping, ramps
+the loads up over 100 us in a transient, and solves every later point by Newton alone from there. A deck
+stops with an error when FB is more than 50 mV from VREF or a node of an LDO leaves -0.1 to 2.0 V, so
+a false solution never gives a figure. Note that signoff runs ngspice in HSPICE mode, where a dc sweep
+solves every point afresh, so the line and dropout decks step VIN one Newton solve at a time.
+
+Each measure is checked on a network of known answer (`tests/test_loop_measure.py`,
+`tests/test_step_measure.py`, `tests/test_post_loop.py`): Tian's return ratio on an ideal two-pole loop
+and on loops with three crossings, the dropout search on an ideal regulator, and undershoot, overshoot
+and settling on RC and RLC networks.
+
+## Results on the schematic
+
+From `signoff run signoff/ldo.toml` on 2026-12-23 (working tree), on the schematic, since the LDO is not
+drawn yet. Every binding row except area is met at every corner.
+
+| row | worst | where | limit |
+|---|---|---|---|
+| pm_light | 80.2 deg | ss 27 C, VIN 1.2 V | 45 deg or more |
+| pm_heavy | 103.6 deg | ff 85 C, VIN 1.2 V | 45 deg or more |
+| pm_light_err | 1.9 deg | ss -40 C, VIN 1.8 V | 10 deg |
+| pm_heavy_err | 1.9 deg | ss -40 C, VIN 1.2 V | 10 deg |
+| iq | 8.24 uA | ff 85 C, VIN 1.8 V | 10 uA |
+| dropout | 151 mV | ss 85 C | 200 mV |
+| undershoot | 19.1 mV | ss 85 C, VIN 1.2 V | 50 mV |
+| line_reg | 4.83 mV/V | ss -40 C, 5 mA | 5 mV/V |
+| noload_vout (stretch) | 0.58 % | ff 85 C, VIN 1.8 V | 3 % |
+| accuracy (stretch) | 2.56 % | tt, sample 24 of 40 | 2 %, missed by 3 samples |
+
+Line regulation is met by 3 %. The load sweep, the probe at the pass gate and the ringing row are not
+built yet, and a scratch probe at the pass gate gave only 31 to 35 deg at 5 mA (design review case
+R5-1), so the loop is not yet shown stable by every measure.
+
+## Attempts at the phase margin at 5 mA
+
+Each attempt was sized by the model and run through the loop and line testbenches on the schematic on
+2026-12-23. PM is the least at 5 mA over the 27 points, line regulation the worst over 9.
+
+| attempt | sizes that moved | PM at 5 mA | line regulation |
+|---|---|---|---|
+| first sizing | none (Kx 4, Cc 16.2 pF, Cc2 7 um, M4/M8 2/8 of 2/2 um) | 35.8 deg | 4.96 mV/V |
+| wider sense mirror | M4/M8 x4 (8/32 and 4/16 units), Cc2 3 um, Cc 4.9 pF | 80 to 81 deg | 5.50 to 6.11 mV/V |
+| longer sense mirror | M4/M8 L 3 um or 3.5 um | 11 to 41 deg | 4.37 to 4.64 mV/V |
+| longer sense mirror, L 2.5 um | M4/M8 4/16 of 2/2.5 um, Cc 4.9 pF | 71 deg, model 27 deg off | 4.99 mV/V |
+| Cb | Cb 3.25 pF, Cc 24.4 pF, rest as the first sizing | 103.6 deg | 4.83 mV/V |
+
+A wider or longer sense mirror trades line regulation against phase margin, and a Cc2 below 7 um breaks
+the test cell's Ceq rows, so Cb was taken. Its design review is in `doc/design_review.rst` (R5-1 to R5-9).
+Note that the capacitor-multiplier test cell does not contain Cb. With Cb drawn in it the locked row
+ceq_pole_err misses by 26 to 28 %, because the row compares the half-value frequency of Im(Y)/omega
+with fp itself, and the two part when Cx + Cb is many times Cc2.

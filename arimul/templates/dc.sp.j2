@@ -11,7 +11,7 @@ set num_threads=1
 {{ seed({"noload": 0, "light": spec.load.min_a, "heavy": spec.load.max_a}) }}
 
 op
-{{ check(["noload", "light", "heavy"]) }}
+{{ check(["noload", "light", "heavy"], unloaded=["noload"]) }}
 
 * Quiescent current: all of VIN at no load, bias included
 let iq_ua = -i(vin_noload) * 1e6

@@ -48,14 +48,12 @@ end
 {% macro newton_only() %}
 optran 1 0 0 0 1e-6 0
 {%- endmacro %}
-{# Set retry in the current transient plot when an LDO ends off regulation or with a node out of range #}
+{# Set retry in the current transient plot when a node of an LDO ends out of range, the mark of a false
+   solution. An LDO off regulation there may be real (a fast pass device floats VOUT up at light load), and
+   check() judges it after the operating point. #}
 {% macro off_regulation(tags) %}
 let retry = 0
 foreach tag {{ tags|join(" ") }}
-  let tap = v(x{$tag}.fb)[length(time) - 1]
-  if abs(tap - {{ spec.reference.v|sci }}) > {{ regulation_v }}
-    let retry = 1
-  end
   foreach node {{ start_nodes|join(" ") }}
     let level = v(x{$tag}.{$node})[length(time) - 1]
     if level < {{ node_range_v[0] }} or level > {{ node_range_v[1] }}
@@ -82,7 +80,7 @@ optran 0 1 0 0 1e-6 0
 tran 1u 500u
 {{ off_regulation(tags) }}
 
-* Rarely gmin stepping still ends off regulation, so try source stepping
+* Rarely gmin stepping still ends in a false solution, so try source stepping
 {% for steps in [1, 100] %}
 if retry
   optran 0 0 {{ steps }} 0 1e-6 0
@@ -128,19 +126,29 @@ repeat {{ points }}
 end
 setplot $sweep_plot
 {%- endmacro %}
-{# Stop with an error unless FB of every LDO is within regulation_v of VREF, at every point or at points
-   first to last #}
-{% macro check(tags, first=none, last="length(tap) - 1") %}
+{# Stop with an error unless FB of every loaded LDO is within regulation_v of VREF and every start node in
+   node_range_v, at every point or at points first to last. An LDO at no load may float above regulation
+   on the pass device's off current. #}
+{% macro check(tags, first=none, last=none, unloaded=[]) %}
+{% macro span(vector) %}{{ "[%s,%s]"|format(first, last if last is not none else "length(" ~ vector ~ ") - 1") if first is not none }}{% endmacro %}
 * Stop unless every LDO regulates
-foreach tag {{ tags|join(" ") }}
+{% set regulated = tags|reject("in", unloaded)|list %}
+{% if regulated %}
+foreach tag {{ regulated|join(" ") }}
   let tap = v(x{$tag}.fb)
-  let fb_error = vecmax(abs(tap{{ "[%s,%s]"|format(first, last) if first is not none }} - {{ spec.reference.v|sci }}))
+  let fb_error = vecmax(abs(tap{{ span("tap") }} - {{ spec.reference.v|sci }}))
   if fb_error > {{ regulation_v }}
     echo "Error: LDO $tag does not regulate, FB is $&fb_error V from VREF"
     quit 1
   end
+end
+{% endif %}
+foreach tag {{ tags|join(" ") }}
   foreach node {{ start_nodes|join(" ") }}
-    let level = v(x{$tag}.{$node}){{ "[%s,%s]"|format(first, last) if first is not none }}
+    let level = v(x{$tag}.{$node})
+{% if first is not none %}
+    let level = level{{ span("level") }}
+{% endif %}
     if vecmin(level) < {{ node_range_v[0] }} or vecmax(level) > {{ node_range_v[1] }}
       echo "Error: LDO $tag has node {$node} out of range"
       quit 1

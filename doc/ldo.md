@@ -130,8 +130,9 @@ The kit's res_xhigh_po model has a body resistance that turns negative near 76 V
 divider and the Rz chain have false DC solutions with nodes at hundreds of volts, and gmin or source
 stepping at 5 mA falls into them. Every deck therefore finds its LDOs unloaded by gmin stepping, ramps
 the loads up over 100 us in a transient, and solves every later point by Newton alone from there. A deck
-stops with an error when FB is more than 50 mV from VREF or a node of an LDO leaves -0.1 to 2.0 V, so
-a false solution never gives a figure. Note that signoff runs ngspice in HSPICE mode, where a dc sweep
+stops with an error when a node of an LDO leaves -0.1 to 2.0 V, or when FB of a loaded LDO is more than
+50 mV from VREF, so a false solution never gives a figure. The unloaded LDO of the dc testbench may float
+above regulation on the pass device's off current, so only its node range is checked. Note that signoff runs ngspice in HSPICE mode, where a dc sweep
 solves every point afresh, so the line and dropout decks step VIN one Newton solve at a time.
 
 Each measure is checked on a network of known answer (`tests/test_loop_measure.py`,
@@ -160,6 +161,29 @@ drawn yet. Every binding row except area is met at every corner.
 Line regulation is met by 3 %. The load sweep, the probe at the pass gate and the ringing row are not
 built yet, and a scratch probe at the pass gate gave only 31 to 35 deg at 5 mA (design review case
 R5-1), so the loop is not yet shown stable by every measure.
+
+## Crossings outside the specification's corners
+
+`signoff/crossings/ldo.toml` runs the loop, dc, line and load-step testbenches at the corners that the
+specification does not pair: ss with R and C low, ff with R and C high, and sf and fs with both, at -40,
+27 and 85 C and VIN 1.2 and 1.8 V (42 points a row). It needs the sf and fs tables
+(`arimul lut --corners sf fs`) and is not part of CI. The run of 2026-12-23 (`signoff run
+signoff/crossings/ldo.toml --only spec`, working tree) misses three rows:
+
+| row | worst | where | what was seen |
+|---|---|---|---|
+| line_reg | 46.3 mV/V at 10 uA | fs, R and C low, 85 C | at VIN 1.8 V VOUT rises to 1.02 to 1.035 V at 10 uA (dc testbench), and the unloaded LDO floats to 1.67 to 1.73 V, so the fast pass device's off current is the likely cause; not traced further |
+| line_reg | 33.8 mV/V at 5 mA | sf, R and C high, 85 C | the fault is at VIN 1.2 V and 5 mA at every sf point (18 to 34 mV/V), where the slow pass device needs the most gate drive; not traced further |
+| pm_heavy_err | 11.1 deg | sf, R and C high, 85 C, VIN 1.2 V | the model's PM against the testbench's at 5 mA |
+
+PM is 79.2 deg or more at 10 uA and 90.1 deg or more at 5 mA, Iq is at most 8.20 uA and the undershoot
+at most 23.6 mV where the runs gave figures. Eleven runs gave none: every run at fs, 85 C with R and C
+high, and at VIN 1.8 V with R and C low, in the dc, loop and load-step testbenches, the line run at fs,
+R and C high, 85 C, and one load step at sf, R and C high, 27 C, VIN 1.2 V. At fs and 85 C the unloaded
+LDOs of the seed float VOUT up on the fast pass device's off current, the 500 us ramp does not bring them
+back, and the Newton solve from there fails. The load step at sf stopped on an overflow during gmin
+stepping. The sizing checks its headroom and the buffer at tt, ss and ff only, so these misses stay listed
+in `signoff/pending` until it covers sf and fs.
 
 ## Attempts at the phase margin at 5 mA
 

@@ -51,7 +51,7 @@ optran 1 0 0 0 1e-6 0
 {# Set retry in the current transient plot when a node of an LDO ends out of range, the mark of a false
    solution. An LDO off regulation there may be real (a fast pass device floats VOUT up at light load), and
    check() judges it after the operating point. #}
-{% macro off_regulation(tags) %}
+{% macro false_solution(tags) %}
 let retry = 0
 foreach tag {{ tags|join(" ") }}
   foreach node {{ start_nodes|join(" ") }}
@@ -78,14 +78,14 @@ alter il_{{ tag }} pwl = [ 0 0 100u {{ load|sci }} ]
 {% endfor %}
 optran 0 1 0 0 1e-6 0
 tran 1u 500u
-{{ off_regulation(tags) }}
+{{ false_solution(tags) }}
 
 * Rarely gmin stepping still ends in a false solution, so try source stepping
 {% for steps in [1, 100] %}
 if retry
   optran 0 0 {{ steps }} 0 1e-6 0
   tran 1u 500u
-  {{ off_regulation(tags)|indent(2) }}
+  {{ false_solution(tags)|indent(2) }}
 end
 {% endfor %}
 

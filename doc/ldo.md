@@ -142,14 +142,14 @@ and settling on RC and RLC networks.
 
 ## Results on the schematic
 
-From `signoff run signoff/ldo.toml` on 2026-12-23 (working tree), on the schematic, since the LDO is not
-drawn yet. Every binding row except area is met at every corner.
+From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 70de239 (2026-12-23, 216 s
+on eight cores), on the schematic, since the LDO is not drawn yet. Every binding row except area is met at every corner.
 
 | row | worst | where | limit |
 |---|---|---|---|
 | pm_light | 80.2 deg | ss 27 C, VIN 1.2 V | 45 deg or more |
 | pm_heavy | 103.6 deg | ff 85 C, VIN 1.2 V | 45 deg or more |
-| pm_light_err | 1.9 deg | ss -40 C, VIN 1.8 V | 10 deg |
+| pm_light_err | 0.6 deg | ff -40 C, VIN 1.2 V | 10 deg |
 | pm_heavy_err | 1.9 deg | ss -40 C, VIN 1.2 V | 10 deg |
 | iq | 8.24 uA | ff 85 C, VIN 1.8 V | 10 uA |
 | dropout | 151 mV | ss 85 C | 200 mV |

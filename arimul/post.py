@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuit, model, predict
+from . import circuit, model, predict, size
 from . import sizing as sizingmod
 from . import spec as specmod
 from .errors import InputError
@@ -51,16 +51,12 @@ def corner_rc(limits_path, corner):
     raise InputError(limits_path, "corner", f"no corner named '{corner}'")
 
 
-def corner_cap(limits_path, corner):
-    return corner_rc(limits_path, corner)[1]
-
-
 def conditions(limits_path):
     """The run's conditions from signoff's environment and the cap corner of its named corner."""
     corner = _env("SIGNOFF_CORNER")
     return predict.Conditions(
         process=_env("SIGNOFF_PROCESS"), temp_c=_env("SIGNOFF_TEMP", float), vin=_env("SIGNOFF_VDD", float),
-        ibias_scale=_env("SIGNOFF_IBIAS_SCALE", float), cap_corner=corner_cap(limits_path, corner))
+        ibias_scale=_env("SIGNOFF_IBIAS_SCALE", float), cap_corner=corner_rc(limits_path, corner)[1])
 
 
 def ceq_figures(measured, prediction):
@@ -156,8 +152,7 @@ def predicted_pm(ldo, cond, load):
         op = ldo.operating_point(cond, load)
     except ValueError as e:
         raise InputError("prediction", cond.name, f"no operating point at {load:g} A: {e}") from None
-    f = model.frequencies(0.1, 1e9, 50)
-    return model.phase_margin(f, model.loop_gain(ldo.loop_parameters(op), 2j * math.pi * f)).pm_deg
+    return size.loop_margins(ldo.loop_parameters(op), model.frequencies(0.1, 1e9, 50)).pm_deg
 
 
 def loop(args):

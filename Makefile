@@ -19,7 +19,8 @@ SIZED := build/size/ldo.sizing.yaml
 # Workers of the table and sizing pools: every core (CI has two)
 WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
 RENDERED := netlist/capmult.spice benches/ceq.sp layout/capmult.tcl netlist/ldo.spice \
-	benches/loop.sp benches/dc.sp benches/dropout.sp benches/line.sp benches/load_step.sp
+	benches/loop.sp benches/dc.sp benches/dropout.sp benches/line.sp benches/load_step.sp \
+	benches/loop_sweep.sp benches/ringing.sp
 CELLS := capmult
 
 .PHONY: all test lut size render views gds signoff pytest pending clean

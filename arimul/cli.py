@@ -51,15 +51,34 @@ def _predict(args):
     from . import spec as specmod
     spec = specmod.load(args.spec)
     sizing = sizingmod.load(args.sizing)
+    where = f"{args.corner}, {args.temp:g} C, VIN {args.vin:g} V"
     try:
-        figures = size.point_prediction(spec, sizing, args.tables, args.corner, args.temp, args.vin, args.load)
+        if args.load is None:
+            summary, each = size.sweep_prediction(spec, sizing, args.tables, args.corner, args.temp, args.vin)
+        else:
+            figures = size.point_prediction(spec, sizing, args.tables, args.corner, args.temp, args.vin,
+                                            args.load)
     except size.Refused as e:
         raise InputError(args.sizing, "prediction", str(e)) from None
-    print(f"{args.corner}, {args.temp:g} C, VIN {args.vin:g} V, load {args.load:g} A")
-    for name in ("pm_deg", "gm_db", "crossings", "ugf_hz", "zeta", "f_pair_hz", "ceq_pf", "p1_hz", "p2_hz",
-                 "zero_hz", "pm_eq6_deg", "vout_v"):
-        value = figures[name]
-        print(f"{name} = {'none' if value is None else f'{value:.6g}'}")
+
+    # Print one load's figures
+    if args.load is not None:
+        print(f"{where}, load {args.load:g} A")
+        for name in ("pm_deg", "gm_db", "crossings", "ugf_hz", "zeta", "f_pair_hz", "ceq_pf", "p1_hz", "p2_hz",
+                     "zero_hz", "pm_eq6_deg", "vout_v"):
+            value = figures[name]
+            print(f"{name} = {'none' if value is None else f'{value:.6g}'}")
+        return
+
+    # Print the sweep, each load and then its least figures
+    print(f"{where}, {summary['loads']} loads from {each[0][0]:g} to {each[-1][0]:g} A")
+    print(f"{'load_a':>12} {'pm_deg':>8} {'gm_db':>8} {'crossings':>9} {'zeta':>7} {'f_pair_hz':>11}")
+    for load, fig in each:
+        gm = "none" if fig["gm_db"] is None else f"{fig['gm_db']:.2f}"
+        print(f"{load:12.4g} {fig['pm_deg']:8.2f} {gm:>8} {fig['crossings']:9d} {fig['zeta']:7.3f} "
+              f"{fig['f_pair_hz']:11.4g}")
+    for name in ("pm_min_deg", "at_load_a", "crossings_max", "zeta_min", "zeta_at_load_a", "f_pair_hz"):
+        print(f"{name} = {summary[name]:.6g}")
 
 
 def main(argv=None):
@@ -88,14 +107,14 @@ def main(argv=None):
     s.add_argument("--out", default="build/size/ldo.sizing.yaml")
     s.add_argument("--workers", type=int, default=0)
     s.set_defaults(func=_size)
-    q = sub.add_parser("predict", help="the model's phase margin, gain margin and Ceq at one condition")
+    q = sub.add_parser("predict", help="the model's margins, damping and Ceq at one load or over the load sweep")
     q.add_argument("--spec", default=DEFAULT_SPEC)
     q.add_argument("--sizing", default=DEFAULT_SIZING)
     q.add_argument("--tables", default=DEFAULT_TABLES)
     q.add_argument("--corner", required=True)
     q.add_argument("--temp", type=float, required=True)
     q.add_argument("--vin", type=float, required=True)
-    q.add_argument("--load", type=float, required=True, help="load current (A)")
+    q.add_argument("--load", type=float, help="load current (A); without it, every load of the sweep")
     q.set_defaults(func=_predict)
     args = p.parse_args(argv)
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuit, model, predict, size
+from . import circuit, model, predict, render, size
+from . import ringing as ringingmod
 from . import sizing as sizingmod
 from . import spec as specmod
 from .errors import InputError
@@ -179,6 +180,89 @@ def loop(args):
         print(f"{name} = {value:.6g}")
 
 
+def sweep_margins(run_dir, probe, points):
+    """Margins at every load of the sweep from the files loop_PROBETAG.txt: each load's figures and the
+    least PM, the load where it lies, the least gain margin and the most unity crossings, named with the
+    probe's letter (s at VSNS, g in the pass gate lead)."""
+    figures = {}
+    least = (math.inf, None)
+    gm_least = math.inf
+    crossings = 0
+    for tag, load in points:
+        f, t = read_return_ratio(run_dir / f"loop_{probe}{tag}.txt")
+        try:
+            m = model.phase_margin(f, t)
+        except ValueError as e:
+            raise SimulationError(f"loop probe {probe} at {load * 1e6:g} uA: {e}") from None
+        figures[f"pm_{probe}{tag}_deg"] = m.pm_deg
+        figures[f"crossings_{probe}{tag}"] = m.crossings
+        if math.isfinite(m.gm_db):
+            figures[f"gm_{probe}{tag}_db"] = m.gm_db
+        if m.pm_deg < least[0]:
+            least = (m.pm_deg, load)
+        gm_least = min(gm_least, m.gm_db)
+        crossings = max(crossings, m.crossings)
+    name = "" if probe == "s" else "gate_"
+    summary = {f"pm_{name}min_deg": least[0], f"pm_{name}min_load_ua": least[1] * 1e6,
+               f"crossings_{name}max": crossings}
+    if math.isfinite(gm_least):
+        summary[f"gm_{name}min_db"] = gm_least
+    return summary, figures
+
+
+def loop_sweep(args):
+    """The least PM over the load sweep from the return ratios in $SIGNOFF_DIR at VSNS and in the pass
+    gate lead, and the model's least PM at VSNS over the same loads for the run's own conditions."""
+    # Measure every load at both probes
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    spec = specmod.load(args.spec)
+    points = render.sweep_points(spec)
+    summary, figures = sweep_margins(run_dir, "s", points)
+    gate_summary, gate_figures = sweep_margins(run_dir, "g", points)
+    loads = {f"load_{tag}_ua": load * 1e6 for tag, load in points}
+
+    # Predict the least PM at VSNS over the same loads
+    sizing = sizingmod.load(args.sizing)
+    cond = loop_conditions(args.limits)
+    ldo = circuit.Ldo(sizing, circuit.Tables(args.tables, kit=sizing["kit"]), spec)
+    predicted = min(predicted_pm(ldo, cond, load) for _, load in points)
+    summary["pm_min_pred_deg"] = predicted
+    summary["pm_min_err_deg"] = abs(predicted - summary["pm_min_deg"])
+
+    # Print them
+    for name, value in {**summary, **gate_summary, **loads, **figures, **gate_figures}.items():
+        print(f"{name} = {value:.6g}")
+
+
+def ringing(args):
+    """Measure the ringing of every tag's load step from the waveforms in $SIGNOFF_DIR and print each
+    ratio and the greatest as `name = value`."""
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    figures = {}
+    ratios = []
+    damp_count = len(render.damp_loads(specmod.load(args.spec), sizingmod.load(args.sizing)))
+    for tag, name in ringingmod.files(damp_count).items():
+        # Measure one tag
+        path = run_dir / name
+        t, v = ringingmod.read_waveform(path)
+        try:
+            m = ringingmod.ringing_ratio(t, v)
+        except ValueError as e:
+            raise SimulationError(f"{path}: {e}") from None
+
+        # Keep its figures
+        ratios.append(m.ratio)
+        figures[f"ringing_{tag}"] = m.ratio
+        figures[f"ringing_{tag}_first_mv"] = m.first_v * 1e3
+        if m.second_s is not None:
+            figures[f"ringing_{tag}_second_us"] = m.second_s * 1e6
+    figures["ringing_max"] = max(ratios)
+
+    # Print them
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m arimul.post", description=__doc__)
     sub = p.add_subparsers(dest="bench", required=True)
@@ -193,6 +277,16 @@ def main(argv=None):
     lp.add_argument("--sizing", default="designs/ldo.sizing.yaml")
     lp.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
     lp.set_defaults(func=loop)
+    sw = sub.add_parser("loop_sweep", help="the least PM over the load sweep at VSNS, against the prediction, and in the pass gate lead")
+    sw.add_argument("--limits", default="signoff/ldo.limits.toml")
+    sw.add_argument("--spec", default="specs/ldo.yaml")
+    sw.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+    sw.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
+    sw.set_defaults(func=loop_sweep)
+    rg = sub.add_parser("ringing", help="the output's ringing after a small load step, greatest of every tag")
+    rg.add_argument("--spec", default="specs/ldo.yaml")
+    rg.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+    rg.set_defaults(func=ringing)
     args = p.parse_args(argv)
     try:
         args.func(args)

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import jinja2
 
+from . import size
 from . import sizing as sizingmod
 from . import spec as specmod
+from .errors import InputError
 from .fileio import write_atomic
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -20,6 +22,8 @@ OUTPUTS = (
     ("dropout.sp.j2", "benches/dropout.sp", "*"),
     ("line.sp.j2", "benches/line.sp", "*"),
     ("load_step.sp.j2", "benches/load_step.sp", "*"),
+    ("loop_sweep.sp.j2", "benches/loop_sweep.sp", "*"),
+    ("ringing.sp.j2", "benches/ringing.sp", "*"),
 )
 
 # Sweeps and windows of the testbenches (SI units)
@@ -29,6 +33,9 @@ BENCHES = {
     # Each window after an edge is fixed, because 10 uA discharges 1 uF at only 10 mV/ms
     "load_step.sp.j2": {"up_s": 20e-6, "down_s": 220e-6, "stop_s": 420e-6, "edge_s": 1e-6, "step_s": 50e-9,
                         "settle_band_v": 0.01},
+    "loop_sweep.sp.j2": {"ac": "dec 40 0.1 100meg"},
+    # The window lets the light load settle, since the last sample is the settled value
+    "ringing.sp.j2": {"step_fraction": 0.1, "edge_s": 1e-6, "step_s": 50e-9, "stop_s": 600e-6},
 }
 
 
@@ -43,6 +50,14 @@ def sci(x):
     return f"{x:.6g}"
 
 
+def tian_names(probe):
+    """A loop probe (tag, driver, loaded) with its sources' default names added."""
+    if len(probe) == 5:
+        return tuple(probe)
+    tag, driver, loaded = probe
+    return (tag, driver, loaded, f"vprobe_{tag}", f"iprobe_{tag}")
+
+
 def environment():
     # Fail on a name missing from the context instead of rendering it empty
     env = jinja2.Environment(
@@ -54,11 +69,39 @@ def environment():
     )
     env.filters["um"] = um
     env.filters["sci"] = sci
+    env.filters["tian_names"] = tian_names
     return env
 
 
+def sweep_points(spec):
+    """The load sweep as (tag, load) pairs, lightest first."""
+    return [(f"{i:02d}", load) for i, load in enumerate(size.sweep_loads(spec))]
+
+
+def damp_load(sizing):
+    """The load of least predicted damping over every corner of the sizing's predictions."""
+    table = sizing.get("predictions")
+    if not table:
+        raise InputError("sizing", "predictions", "missing; run arimul size")
+    try:
+        least = min(table.values(), key=lambda row: row["sweep"]["zeta_min"])
+        return least["sweep"]["zeta_at_load_a"]
+    except (KeyError, TypeError):
+        raise InputError("sizing", "predictions", "a row has no least damping over the sweep; run arimul size "
+                                                  "again") from None
+
+
+def damp_loads(spec, sizing):
+    """Every load inside the specification's range where some corner of the sizing's predictions has its
+    least damping, lightest first, so that the ringing testbench steps each corner's least-damped load."""
+    damp_load(sizing)
+    ends = (spec["load"]["min_a"], spec["load"]["max_a"])
+    return sorted({row["sweep"]["zeta_at_load_a"] for row in sizing["predictions"].values()} - set(ends))
+
+
 def context(spec, sizing):
-    return {"spec": spec, "sizing": sizing, "dev": sizing["devices"], "kx": sizing["kx"]}
+    return {"spec": spec, "sizing": sizing, "dev": sizing["devices"], "kx": sizing["kx"],
+            "sweep_points": sweep_points(spec), "damp_loads": damp_loads(spec, sizing)}
 
 
 def header(template, leader, spec_path, sizing_path):

@@ -327,10 +327,28 @@ def least_margin(results, sizing, spec, f):
     return worst
 
 
+def least_damping(results, sizing, spec):
+    """The least damping of a closed-loop pole pair over every point, with the capacitors of this sizing
+    set into each point's loop parameters: (zeta, key)."""
+    worst = (math.inf, None)
+    ldo = circuit.Ldo(sizing, None, spec)
+    for key, (op, lp, error) in results.items():
+        if lp is None:
+            return -math.inf, key
+        cond = op.conditions
+        q = replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond), cb=ldo.mim("Cb", cond))
+        zeta, _ = model.closed_loop_damping(q)
+        if zeta < worst[0]:
+            worst = (zeta, key)
+    return worst
+
+
 def choose_compensation(spec, choice, ibias, folder, workers, report):
     """Kx, M3's fingers, Cc, Cc2 and Cb by the model's least PM over the load sweep at every corner,
-    temperature and VIN end, and past PM_TARGET_DEG by the line regulation of the tables. The operating
-    points do not depend on the capacitors, so they are found once for each Kx and M3."""
+    temperature and VIN end, past PM_TARGET_DEG by the least damping of a closed-loop pair over the same
+    points, and past ZETA_TARGET too by the line regulation of the tables. The operating points do not
+    depend on the capacitors, so they are found once for each Kx and M3. Returns the choice, its least PM
+    and damping, and where each lies."""
     tables = circuit.Tables(folder, kit=spec["kit"])
     corners = corner_conditions(spec)
     vins = (spec["input"]["min_v"], spec["input"]["max_v"])
@@ -350,31 +368,38 @@ def choose_compensation(spec, choice, ibias, folder, workers, report):
         line, _ = line_regulation(spec, sizing, tables, corners)
         for units, side, units_b in ((u, s, b) for u in CC_UNITS for s in CC2_SIDES for b in CB_UNITS):
             candidate = replace(base, cc_units=units, cc2_side=side, cb_units=units_b)
-            pm, key, margins = least_margin(results, document(spec, candidate, ibias), spec, f)
+            sized = document(spec, candidate, ibias)
+            pm, key, margins = least_margin(results, sized, spec, f)
+            zeta, zeta_key = least_damping(results, sized, spec)
             area = (units + units_b) * CC_UNIT ** 2 + side ** 2
-            # Past the target, take the better line regulation, then the smaller MiM
-            rank = (round(min(pm, PM_TARGET_DEG), 1), -round(line * 1e3, 2), -area, round(pm, 1))
+            # Past both targets, take the better line regulation, then the smaller MiM
+            rank = (round(min(pm, PM_TARGET_DEG), 1), round(min(zeta, ZETA_TARGET), 3), -round(line * 1e3, 2),
+                    -area, round(pm, 1))
             if best is None or rank > best[0]:
-                best = (rank, candidate, pm, key)
+                best = (rank, candidate, pm, key, zeta, zeta_key)
         chosen = best[1]
         report(f"  {name}: line {line * 1e3:.2f} mV/V; best so far Kx {chosen.kx}, M3 {chosen.m3_fingers} "
                f"fingers, {chosen.cc_units} Cc units, Cc2 {chosen.cc2_side * 1e6:g} um, {chosen.cb_units} Cb units, "
-               f"least PM {best[2]:.1f} deg at {best[3]}")
+               f"least PM {best[2]:.1f} deg at {best[3]}, least zeta {best[4]:.3f} at {best[5]}")
     if best is None:
         raise Refused("no Kx regulates at every corner of the load sweep")
-    return best[1], best[2], best[3]
+    return best[1], best[2], best[3], best[4], best[5]
 
 
 KX_CHOICES = (2, 4)
 M3_FINGERS = (4, 8)
-CC_UNITS = (6, 9, 12, 16, 20, 25, 30)
-# Cc2 from 7 um up: below it the test cell's own capacitance at n1 swamps (1 + Kx) Cc2
-CC2_SIDES = (7e-6, 10e-6, 14e-6, 20e-6)
+CC_UNITS = (6, 9, 12, 16, 20, 25, 30, 35, 40)
+# Cc2 from 7 um up: below it the test cell's own capacitance at n1 swamps (1 + Kx) Cc2. Above 10 um the
+# closed-loop pair at some hundred uA is damped less at every Cc and Cb tried.
+CC2_SIDES = (7e-6, 10e-6)
 # Cb in units of Cc's 20 um square
-CB_UNITS = (2, 3, 4)
+CB_UNITS = (4, 8, 12, 16, 20)
 # Loop-gain error either way that the least PM must survive, and the PM that suffices with it
 GAIN_ERROR_DB = 3.0
 PM_TARGET_DEG = 55.0
+# Least damping of the closed-loop pairs that suffices, above the 0.42 of a 45 deg two-pole loop because the
+# testbench's ringing reads less damped than the model
+ZETA_TARGET = 0.5
 
 
 def choose_pass(spec, choice, ibias, tables, report):
@@ -426,6 +451,26 @@ def point_figures(ldo, op, lp, f):
     return out
 
 
+def sweep_figures(points, f):
+    """The least PM over a load sweep and the load where it lies, the most unity crossings, and the
+    least-damped closed-loop pair with its load. points maps each load (A) to its loop parameters."""
+    if not points:
+        raise ValueError("sweep_figures: no load")
+    pm = (math.inf, None)
+    zeta = (math.inf, None, math.nan)
+    crossings = 0
+    for load in sorted(points):
+        m = loop_margins(points[load], f)
+        pair = model.closed_loop_damping(points[load])
+        if m.pm_deg < pm[0]:
+            pm = (m.pm_deg, load)
+        if pair[0] < zeta[0]:
+            zeta = (pair[0], load, pair[1])
+        crossings = max(crossings, m.crossings)
+    return {"pm_min_deg": pm[0], "at_load_a": pm[1], "crossings_max": crossings, "zeta_min": zeta[0],
+            "zeta_at_load_a": zeta[1], "f_pair_hz": zeta[2], "loads": len(points)}
+
+
 def predictions(spec, sizing, folder, workers, report):
     """Per corner, temperature and VIN: the figures at both load ends and the least PM over the sweep."""
     corners = corner_conditions(spec)
@@ -447,13 +492,15 @@ def predictions(spec, sizing, folder, workers, report):
             for label, load in (("light", loads[0]), ("heavy", loads[-1])):
                 op, lp = points[load]
                 ends[label] = point_figures(None, op, lp, f)
-            least = min(((loop_margins(lp, f).pm_deg, load) for load, (op, lp) in points.items()))
+            sweep = sweep_figures({load: lp for load, (op, lp) in points.items()}, f)
             table[f"{name}_{temp_tag(temp)}_{vin:g}"] = {
                 "corner": name, "temp_c": temp, "vin_v": vin, "light": ends["light"], "heavy": ends["heavy"],
-                "sweep": {"pm_min_deg": least[0], "at_load_a": least[1], "loads": len(loads)}}
+                "sweep": sweep}
             report(f"  {where}: PM {ends['light']['pm_deg']:.1f} deg at {loads[0] * 1e6:g} uA, "
-                   f"{ends['heavy']['pm_deg']:.1f} deg at {loads[-1] * 1e3:g} mA, least {least[0]:.1f} deg "
-                   f"at {least[1] * 1e6:.3g} uA")
+                   f"{ends['heavy']['pm_deg']:.1f} deg at {loads[-1] * 1e3:g} mA, least "
+                   f"{sweep['pm_min_deg']:.1f} deg at {sweep['at_load_a'] * 1e6:.3g} uA; least zeta "
+                   f"{sweep['zeta_min']:.3f} at {sweep['zeta_at_load_a'] * 1e6:.3g} uA, "
+                   f"{sweep['f_pair_hz'] * 1e-3:.3g} kHz")
     return table
 
 
@@ -489,7 +536,7 @@ def size(spec_path, folder, workers=None, report=print):
     report("  n1 rises with ng at every corner, temperature and VIN end: no fold")
 
     report("compensation")
-    choice, pm, where = choose_compensation(spec, choice, IBIAS, folder, workers, report)
+    choice, pm, where, zeta, zeta_where = choose_compensation(spec, choice, IBIAS, folder, workers, report)
     sizing = document(spec, choice, IBIAS)
 
     report("line regulation (tables)")
@@ -521,6 +568,7 @@ def size(spec_path, folder, workers=None, report=print):
         "iq_worst_a": iq, "pass_off_a": off, "divider_a": divider,
         "line_reg_worst_v_per_v": line, "line_reg_worst_at": line_where,
         "least_pm_search_deg": pm, "least_pm_search_at": " ".join(str(x) for x in where),
+        "least_zeta_search": zeta, "least_zeta_search_at": " ".join(str(x) for x in zeta_where),
         "cc_eq12_f": cc12, "mim_area_saved_m2": saved,
         "headroom_v": {f"{n}_{temp_tag(t)}": h for n, t, h, _ in rows},
         "vout_step_max_load_v": {f"{n}_{temp_tag(t)}": d for n, t, _, d in rows},
@@ -554,8 +602,8 @@ def write(sizing, path, spec_path, folder):
     write_atomic(path, dump(sizing, spec_path, folder))
 
 
-def point_prediction(spec, sizing, folder, corner, temp, vin, load):
-    """The model's figures at one condition of a sizing: a corner of the specification by name."""
+def named_conditions(spec, corner, temp, vin):
+    """Conditions at a corner of the specification, by name, at a temperature of the tables."""
     named = {c["name"]: c for c in spec["corners"]}
     if corner not in named:
         raise InputError("corner", "corner", f"'{corner}' is not a corner of the specification "
@@ -564,12 +612,34 @@ def point_prediction(spec, sizing, folder, corner, temp, vin, load):
         raise InputError("temp", "temp", f"{temp:g} C has no table; the tables hold "
                                          f"{', '.join(f'{t:g}' for t in TEMPS)} C")
     c = named[corner]
-    cond = circuit.Conditions(process=c["process"], temp_c=float(temp), vin=float(vin),
+    return circuit.Conditions(process=c["process"], temp_c=float(temp), vin=float(vin),
                               ibias_scale=c["ibias_scale"], res_corner=c.get("res", "nom"),
                               cap_corner=c.get("cap", "nom"))
+
+
+def point_prediction(spec, sizing, folder, corner, temp, vin, load):
+    """The model's figures at one condition of a sizing: a corner of the specification by name."""
+    cond = named_conditions(spec, corner, temp, vin)
     ldo = circuit.Ldo(sizing, circuit.Tables(folder, kit=sizing["kit"]), spec)
     try:
         op = ldo.operating_point(cond, float(load))
     except ValueError as e:
         raise Refused(f"no operating point at {cond.name}, {load:g} A: {e}") from None
     return point_figures(None, op, ldo.loop_parameters(op), model.frequencies(0.1, 1e9, 50))
+
+
+def sweep_prediction(spec, sizing, folder, corner, temp, vin):
+    """The model's figures over the load sweep at one condition: the sweep's summary and each load's
+    figures, lightest first."""
+    cond = named_conditions(spec, corner, temp, vin)
+    ldo = circuit.Ldo(sizing, circuit.Tables(folder, kit=sizing["kit"]), spec)
+    f = model.frequencies(0.1, 1e9, 50)
+    points, each = {}, []
+    for load in sweep_loads(spec):
+        try:
+            op = ldo.operating_point(cond, load)
+        except ValueError as e:
+            raise Refused(f"no operating point at {cond.name}, {load:g} A: {e}") from None
+        points[load] = ldo.loop_parameters(op)
+        each.append((load, point_figures(None, op, points[load], f)))
+    return sweep_figures(points, f), each

@@ -94,10 +94,15 @@ def test_xhigh_po_against_ngspice(tmp_path, section, corner):
         assert computed[85.0] < computed[25.0] * 0.95, segment
 
 
-def test_process_without_a_table_is_refused(ldo):
+def test_process_without_a_table_is_refused(tmp_path, spec, ldo):
     print("process sf has no table: the look-up is refused naming the table file and `arimul lut`")
+
+    # Keep only the tt tables, because build/lut holds sf too after `arimul lut --corners sf fs`
+    for table in TABLES.glob("*_tt_*.npz"):
+        (tmp_path / table.name).symlink_to(table)
+    only_tt = circuit.Ldo(ldo.sizing, circuit.Tables(tmp_path, kit="sky130A"), spec)
     with pytest.raises(InputError) as e:
-        ldo.bias(circuit.Conditions(process="sf", temp_c=27.0, vin=1.5))
+        only_tt.bias(circuit.Conditions(process="sf", temp_c=27.0, vin=1.5))
     print(f"  {e.value}")
     assert e.value.path.endswith("nfet_01v8_lvt_sf_27.npz")
     assert "arimul lut" in e.value.reason

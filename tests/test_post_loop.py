@@ -1,11 +1,12 @@
 """Loop post script tests."""
 
+import math
 import shutil
 
 import numpy as np
 import pytest
 
-from arimul import circuit, post, sizing
+from arimul import circuit, model, post, sizing
 from conftest import CASES
 
 RECORDED = CASES / "loop_run_tt_27_1.5"
@@ -135,3 +136,126 @@ def test_post_on_a_recorded_run(run_dir, capsys, root, spec, tables):
         assert out[f"pm_{end}_pred_deg"] == pytest.approx(predicted, rel=1e-5)
         assert out[f"pm_{end}_err_deg"] == pytest.approx(abs(predicted - out[f"pm_{end}_deg"]), abs=1e-3)
     assert len(out) == len(RECORDED_MARGINS) + 4
+
+
+# Synthetic return ratios for the load sweep: three real poles crossing unity at 10 kHz with a known PM.
+# The first pole sits three decades below the crossing and the third three times above it, so the phase
+# passes -180 deg and every load has a finite gain margin.
+SWEEP_F = np.logspace(-1, 8, 361)
+CROSSING_W = 2 * math.pi * 1e4
+
+
+def three_pole(pm_deg):
+    p1, p3 = CROSSING_W / 1e3, 3 * CROSSING_W
+    rest = 180.0 - pm_deg - math.degrees(math.atan(1e3) + math.atan(1 / 3))
+    p2 = CROSSING_W / math.tan(math.radians(rest))
+    poles = (p1, p2, p3)
+    a0 = math.prod(abs(1 + 1j * CROSSING_W / p) for p in poles)
+    s = 2j * math.pi * SWEEP_F
+    return a0 / math.prod(1 + s / p for p in poles)
+
+
+def rising(count):
+    return [50.0 + 1.5 * i for i in range(count)]
+
+
+def falling(count):
+    return [71.0 - 1.5 * i for i in range(count)]
+
+
+@pytest.fixture
+def sweep_points(root):
+    from arimul import render, spec as specmod
+    return render.sweep_points(specmod.load(root / "specs/ldo.yaml"))
+
+
+@pytest.fixture
+def sweep_dir(run_dir, sweep_points):
+    """The recorded run's environment with a synthetic return ratio for every load at both probes."""
+    def write(pm_vsns, pm_gate):
+        for probe, values in (("s", pm_vsns), ("g", pm_gate)):
+            for (tag, _), pm in zip(sweep_points, values):
+                write_ratio(run_dir / f"loop_{probe}{tag}.txt", SWEEP_F, three_pole(pm))
+    return write
+
+
+def sweep_refused(capsys):
+    status = post.main(["loop_sweep"])
+    out, err = capsys.readouterr()
+    print(f"  status {status}: {err.strip()}")
+    assert status != 0
+    assert " = " not in out
+    return err
+
+
+def sweep_figures(capsys):
+    assert post.main(["loop_sweep"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("shapes", [(rising, falling), (falling, rising)], ids=["vsns rising", "vsns falling"])
+def test_loop_sweep_takes_the_least_at_each_probe(sweep_dir, sweep_points, capsys, root, spec, tables, shapes):
+    count = len(sweep_points)
+    pm_vsns, pm_gate = shapes[0](count), shapes[1](count)
+    sweep_dir(pm_vsns, pm_gate)
+    out = sweep_figures(capsys)
+    print(f"loop_sweep: PM {pm_vsns[0]:g} to {pm_vsns[-1]:g} deg at VSNS and {pm_gate[0]:g} to {pm_gate[-1]:g} "
+          f"deg at the gate, lightest first; least {out['pm_min_deg']:.2f} deg at {out['pm_min_load_ua']:g} uA "
+          f"and {out['pm_gate_min_deg']:.2f} deg at {out['pm_gate_min_load_ua']:g} uA")
+
+    # Check each probe's least PM and its load
+    for probe, name, values in (("s", "", pm_vsns), ("g", "gate_", pm_gate)):
+        least = min(range(count), key=lambda i: values[i])
+        assert out[f"pm_{name}min_deg"] == pytest.approx(values[least], abs=0.05)
+        assert out[f"pm_{name}min_load_ua"] == pytest.approx(sweep_points[least][1] * 1e6, rel=1e-5)
+        assert out[f"crossings_{name}max"] == 1
+        for (tag, _), pm in zip(sweep_points, values):
+            assert out[f"pm_{probe}{tag}_deg"] == pytest.approx(pm, abs=0.05)
+
+        # Check the least gain margin against each file's own
+        margins = [model.phase_margin(SWEEP_F, three_pole(pm)).gm_db for pm in values]
+        assert out[f"gm_{name}min_db"] == pytest.approx(min(margins), rel=1e-5)
+        assert margins[0] != margins[-1]
+
+    # Check the prediction at VSNS
+    ldo = circuit.Ldo(sizing.load(root / "designs/ldo.sizing.yaml"), tables, spec)
+    cond = circuit.Conditions(process="tt", temp_c=27.0, vin=1.5, ibias_scale=1.0)
+    predicted = min(post.predicted_pm(ldo, cond, load) for _, load in sweep_points)
+    assert out["pm_min_pred_deg"] == pytest.approx(predicted, rel=1e-5)
+    assert out["pm_min_err_deg"] == pytest.approx(abs(predicted - out["pm_min_deg"]), abs=1e-3)
+
+
+def test_loop_sweep_names_the_gate_figures(sweep_dir, sweep_points, capsys):
+    count = len(sweep_points)
+    sweep_dir(rising(count), falling(count))
+    out = sweep_figures(capsys)
+    gate = sorted(name for name in out if "gate" in name)
+    print(f"loop_sweep: gate figures {', '.join(gate)}")
+    assert gate == ["crossings_gate_max", "gm_gate_min_db", "pm_gate_min_deg", "pm_gate_min_load_ua"]
+
+    # Check that every load has its own figures at both probes
+    summary = {"pm_min_deg", "pm_min_load_ua", "crossings_max", "gm_min_db", "pm_min_pred_deg", "pm_min_err_deg"}
+    each = {f"{kind}_{probe}{tag}{unit}" for tag, _ in sweep_points for probe in "sg"
+            for kind, unit in (("pm", "_deg"), ("crossings", ""), ("gm", "_db"))}
+    loads = {f"load_{tag}_ua" for tag, _ in sweep_points}
+    assert set(out) == summary | set(gate) | each | loads
+
+
+def test_loop_sweep_missing_gate_file_fails(run_dir, sweep_dir, sweep_points, capsys):
+    print("loop_sweep: loop_g07.txt is missing")
+    count = len(sweep_points)
+    sweep_dir(rising(count), falling(count))
+    (run_dir / "loop_g07.txt").unlink()
+    err = sweep_refused(capsys)
+    assert "loop_g07.txt" in err and "cannot be read" in err
+
+
+@pytest.mark.parametrize("probe", ["s", "g"])
+def test_loop_sweep_garbled_line_fails(run_dir, sweep_dir, sweep_points, capsys, probe):
+    print(f"loop_sweep: a garbled line in loop_{probe}03.txt")
+    count = len(sweep_points)
+    sweep_dir(rising(count), falling(count))
+    edit_line(run_dir / f"loop_{probe}03.txt", 40, lambda line: line.replace("e", "x", 1))
+    err = sweep_refused(capsys)
+    assert f"loop_{probe}03.txt:41" in err and "not a number" in err

@@ -287,8 +287,10 @@ def test_least_margin_of_a_failed_point_is_minus_infinity(monkeypatch, spec, cho
     assert size.least_margin(results, sizing, spec, None) == (-math.inf, key, "n1 out of reach")
 
 
-def _search(monkeypatch, spec, pm_of, failing=(), reverse=False, line_of=lambda kx, m3: 4e-3):
-    """choose_compensation() over a small grid with made-up points, least margins and line regulation."""
+def _search(monkeypatch, spec, pm_of, failing=(), reverse=False, line_of=lambda kx, m3: 4e-3,
+            zeta_of=lambda *candidate: 0.6):
+    """choose_compensation() over a small grid with made-up points, least margins, damping and line
+    regulation."""
     grid = {"KX_CHOICES": (2, 4), "M3_FINGERS": (4, 8), "CB_UNITS": (3,),
             "CC_UNITS": (6, 9, 12), "CC2_SIDES": (7e-6, 10e-6)}
     for name, values in grid.items():
@@ -303,13 +305,19 @@ def _search(monkeypatch, spec, pm_of, failing=(), reverse=False, line_of=lambda 
         pm = pm_of(sizing["kx"], devices["M3"]["nf"], devices["Cc"]["m"], round(devices["Cc2"]["w"] * 1e6))
         return pm, ("tt", 27.0, 1.2, 1e-5), None
 
+    def least_damping(results, sizing, spec):
+        devices = sizing["devices"]
+        zeta = zeta_of(sizing["kx"], devices["M3"]["nf"], devices["Cc"]["m"], round(devices["Cc2"]["w"] * 1e6))
+        return zeta, ("tt", 27.0, 1.2, 1e-4)
+
     def line_regulation(spec, sizing, tables, corners):
         return line_of(sizing["kx"], sizing["devices"]["M3"]["nf"]), "made up"
 
     monkeypatch.setattr(size, "evaluate_all", evaluate_all)
     monkeypatch.setattr(size, "least_margin", least_margin)
+    monkeypatch.setattr(size, "least_damping", least_damping)
     monkeypatch.setattr(size, "line_regulation", line_regulation)
-    choice, pm, _ = size.choose_compensation(spec, size.Choice(), size.IBIAS, str(TABLES), 1, print)
+    choice, pm, *_ = size.choose_compensation(spec, size.Choice(), size.IBIAS, str(TABLES), 1, print)
     return (choice.kx, choice.m3_fingers, choice.cc_units, round(choice.cc2_side * 1e6)), pm
 
 
@@ -580,3 +588,113 @@ def test_compensation_past_the_target_takes_the_better_line(monkeypatch, spec, r
     best, pm = _search(monkeypatch, spec, lambda kx, *c: 70.0 if kx == 2 else target - 0.1, reverse=reverse,
                        line_of=line)
     assert best[0] == 2 and pm == 70.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compensation_past_the_pm_target_takes_the_better_damping(monkeypatch, spec, reverse):
+    target = size.ZETA_TARGET
+    print(f"choose_compensation(): both Kx past the PM target, Kx 2 with zeta {target - 0.01:g} and better line "
+          f"regulation against Kx 4 with zeta {target:g} goes to Kx 4; past the zeta target too, to Kx 2, "
+          f"{'reversed' if reverse else 'listed'} order")
+    line = lambda kx, m3: 4.0e-3 if kx == 2 else 4.1e-3
+    pm = lambda *c: size.PM_TARGET_DEG + 5
+    best, _ = _search(monkeypatch, spec, pm, reverse=reverse, line_of=line,
+                      zeta_of=lambda kx, *c: target if kx == 4 else target - 0.01)
+    assert best[0] == 4
+    best, _ = _search(monkeypatch, spec, pm, reverse=reverse, line_of=line,
+                      zeta_of=lambda kx, *c: target + 0.1 if kx == 4 else target + 0.01)
+    assert best[0] == 2
+
+
+# Loops of a load sweep whose pass device runs at a gm/ID of 10 /V, with Kx Cc ro1 / CL set so that
+# k = gmp Kx Cc ro1 / CL of "Design of an LDO with capacitor multiplier", eq. (8), is 1 near 224 uA
+PASS_GM_PER_A = 10.0
+COARSE = model.frequencies(1, 1e8, 20)
+
+
+def _sweep_loop(load):
+    return model.LoopParameters(gm2=25e-6, ro1=1e7, c1=0.5e-12, gmp=PASS_GM_PER_A * load, rl=1.0 / load, cl=1e-6,
+                                cc=11e-12, gm3=100e-6, kx=4)
+
+
+def _k(lp):
+    return lp.gmp * lp.kx * lp.cc * lp.ro1 / lp.cl
+
+
+SWEEP_LOADS = tuple(10e-6 * 500 ** (i / 14) for i in range(15))
+
+
+def test_sweep_figures_least_pm_lies_inside_the_sweep_near_k_of_one():
+    print("sweep_figures(): least PM over 10 uA to 5 mA, k passing 1 inside the sweep")
+    points = {load: _sweep_loop(load) for load in SWEEP_LOADS}
+
+    # Print each load's margin and damping
+    print(f"{'load_ua':>9} {'k':>7} {'pm_deg':>7} {'zeta':>6}")
+    for load, lp in points.items():
+        pm = size.loop_margins(lp, COARSE).pm_deg
+        print(f"{load * 1e6:9.3g} {_k(lp):7.3g} {pm:7.2f} {model.closed_loop_damping(lp)[0]:6.3f}")
+
+    # Check the summary against the table
+    figures = size.sweep_figures(points, COARSE)
+    print(f"  least PM {figures['pm_min_deg']:.2f} deg at {figures['at_load_a'] * 1e6:.3g} uA, "
+          f"k {_k(points[figures['at_load_a']]):.3g}; least zeta {figures['zeta_min']:.3f} at "
+          f"{figures['zeta_at_load_a'] * 1e6:.3g} uA")
+    assert figures["at_load_a"] not in (SWEEP_LOADS[0], SWEEP_LOADS[-1])
+    assert 0.5 < _k(points[figures["at_load_a"]]) < 2
+    assert figures["pm_min_deg"] == min(size.loop_margins(lp, COARSE).pm_deg for lp in points.values())
+    assert figures["pm_min_deg"] < size.loop_margins(points[SWEEP_LOADS[0]], COARSE).pm_deg - 20
+    assert figures["pm_min_deg"] < size.loop_margins(points[SWEEP_LOADS[-1]], COARSE).pm_deg - 20
+    assert figures["crossings_max"] == 1 and figures["loads"] == 15
+
+
+def test_sweep_figures_do_not_depend_on_the_order_of_the_loads():
+    print("sweep_figures(): the same loads inserted ascending and descending give the same figures")
+    ascending = size.sweep_figures({load: _sweep_loop(load) for load in SWEEP_LOADS}, COARSE)
+    descending = size.sweep_figures({load: _sweep_loop(load) for load in reversed(SWEEP_LOADS)}, COARSE)
+    assert ascending == descending
+
+
+@pytest.mark.parametrize("pair", [(10e-6, 224e-6), (224e-6, 5e-3)], ids=["heavier least", "lighter least"])
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_sweep_figures_take_the_least_damping(pair, order):
+    loads = pair if order == "ascending" else pair[::-1]
+    points = {load: _sweep_loop(load) for load in loads}
+    damping = {load: model.closed_loop_damping(lp) for load, lp in points.items()}
+    least = min(damping, key=lambda load: damping[load][0])
+    print(f"sweep_figures(): zeta {', '.join(f'{damping[x][0]:.3f} at {x * 1e6:g} uA' for x in loads)}, "
+          f"{order} insertion")
+    assert damping[pair[0]][0] != damping[pair[1]][0]
+    figures = size.sweep_figures(points, COARSE)
+    assert figures["zeta_min"] == damping[least][0]
+    assert figures["zeta_at_load_a"] == least
+    assert figures["f_pair_hz"] == damping[least][1]
+
+
+def test_sweep_figures_refuse_an_empty_sweep():
+    print("sweep_figures() of no load is refused")
+    with pytest.raises(ValueError, match="no load"):
+        size.sweep_figures({}, COARSE)
+
+
+SWEEP_SUMMARY = ("pm_min_deg", "at_load_a", "crossings_max", "zeta_min", "zeta_at_load_a", "f_pair_hz")
+
+
+def test_predict_without_a_load_prints_the_sweep(capsys, spec, committed):
+    status = cli.main(["predict", "--spec", str(SPEC), "--sizing", str(SIZING), "--tables", str(TABLES),
+                       "--corner", "tt", "--temp", "27", "--vin", "1.5"])
+    out = capsys.readouterr().out
+    print("arimul predict at tt, 27 C, VIN 1.5 V without --load prints the sweep's least figures, and its "
+          "least PM is the least of point_prediction() over the sweep's loads")
+    assert status == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    assert set(printed) == set(SWEEP_SUMMARY)
+
+    # Predict each load alone
+    each = {load: size.point_prediction(spec, committed, TABLES, "tt", 27, 1.5, load)["pm_deg"]
+            for load in size.sweep_loads(spec)}
+    least = min(each, key=each.get)
+    print(f"  printed {printed['pm_min_deg']:.6g} deg at {printed['at_load_a']:.6g} A, "
+          f"point_prediction() {each[least]:.6g} deg at {least:.6g} A")
+    assert printed["pm_min_deg"] == pytest.approx(each[least], rel=1e-5)
+    assert printed["at_load_a"] == pytest.approx(least, rel=1e-5)

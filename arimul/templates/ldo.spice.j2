@@ -1,74 +1,5 @@
 * Capacitor-multiplier LDO
 * After "Design of an LDO with capacitor multiplier", Fig. 2 and Fig. 6, with a native follower buffer and
 * a dynamic-bias sink. Kx = {{ kx }}. Sizes in um.
-{% macro fet(name, d, g, s, b) %}
-{% set t = dev[name] %}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ t.model }} W={{ t.w|um }} L={{ t.l|um }} nf={{ t.nf }} m={{ t.m }}
-{%- endmacro %}
-{% macro mim(name, top, bottom) %}
-{% set c = dev[name] %}
-X{{ name }} {{ top }} {{ bottom }} {{ c.model }} W={{ c.w|um }} L={{ c.l|um }} m={{ c.m }}
-{%- endmacro %}
-{% macro chain(name, first, last, prefix) %}
-{% set r = dev[name] %}
-{% for i in range(r.segments) %}
-X{{ name }}_{{ i }} {{ first if loop.first else prefix ~ (i - 1) }} {{ last if loop.last else prefix ~ i }} VSS {{ r.model }} W={{ r.w|um }} L={{ r.l|um }}
-{% endfor %}
-{%- endmacro %}
-.subckt ldo VIN VSS VOUT VSNS VREF IBIAS EN
-
-* Bias: IBIAS diode, tail and the buffer's static sink
-{{ fet("M14", "IBIAS", "IBIAS", "VSS", "VSS") }}
-{{ fet("M9", "tail", "IBIAS", "VSS", "VSS") }}
-{{ fet("M11", "ng", "IBIAS", "VSS", "VSS") }}
-
-* Input pair: VREF on M1, FB on M2
-{{ fet("M1", "n2", "VREF", "tail", "VSS") }}
-{{ fet("M2", "nb", "FB", "tail", "VSS") }}
-
-* Diode loads and their Kx mirrors
-{{ fet("M3", "n2", "n2", "VIN", "VIN") }}
-{{ fet("M7", "n3", "n2", "VIN", "VIN") }}
-{{ fet("M4", "nb", "nb", "VIN", "VIN") }}
-{{ fet("M8", "n1", "nb", "VIN", "VIN") }}
-
-* Folding mirror, cascoded from VREF
-{{ fet("M5", "n5", "n3", "VSS", "VSS") }}
-{{ fet("M5C", "n3", "VREF", "n5", "VSS") }}
-{{ fet("M6", "n6", "n3", "VSS", "VSS") }}
-{{ fet("M6C", "n1", "VREF", "n6", "VSS") }}
-
-* Multiplied capacitors, top plate first
-{{ mim("Cc", "n2", "VOUT") }}
-{{ mim("Cc2", "nb", "n1") }}
-
-* Sense node capacitor: it lowers the multiplier's pole to damp the output pair
-{{ mim("Cb", "nb", "VIN") }}
-
-* Native follower from n1 to the pass gate
-{{ fet("M10", "VIN", "n1", "ng", "VSS") }}
-
-* Dynamic bias: sense, diode, filter and the limited sink at ng
-{{ fet("M12", "nd", "ng", "VIN", "VIN") }}
-{{ fet("M15", "nd", "nd", "VSS", "VSS") }}
-{{ chain("Rz", "nd", "nf", "nz") }}
-{{ mim("Cz", "nf", "VSS") }}
-{{ fet("M16", "ng", "IBIAS", "ns", "VSS") }}
-{{ fet("M13", "ns", "nf", "VSS", "VSS") }}
-
-* Pass device
-{{ fet("Mp", "VOUT", "ng", "VIN", "VIN") }}
-
-* Divider from VSNS to FB to VSS
-{{ chain("Rf1", "VSNS", "FB", "nr") }}
-{{ chain("Rf2", "FB", "VSS", "nq") }}
-
-* Enable: inverter, bias and sinks cut, n1 and ng pulled to VIN
-{{ fet("MEI1", "ENB", "EN", "VIN", "VIN") }}
-{{ fet("MEI2", "ENB", "EN", "VSS", "VSS") }}
-{{ fet("MEN1", "IBIAS", "ENB", "VSS", "VSS") }}
-{{ fet("MEN2", "nd", "ENB", "VSS", "VSS") }}
-{{ fet("MEN3", "nf", "ENB", "VSS", "VSS") }}
-{{ fet("MEN4", "n1", "EN", "VIN", "VIN") }}
-{{ fet("MEN5", "ng", "EN", "VIN", "VIN") }}
-.ends ldo
+{% from "ldo_cell.j2" import ldo_cell with context %}
+{{ ldo_cell() }}

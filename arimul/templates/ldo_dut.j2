@@ -1,14 +1,14 @@
 {# One LDO under test with its bias and load. Nets carry the tag (vout_TAG, vsns_TAG). It has its own supply
    vin_TAG unless supply names a shared one. With probe true, VSNS is left for a loop probe to join to VOUT;
-   otherwise it is tied to VOUT. #}
-{% macro dut(tag, load, probe=false, supply=none) %}
+   otherwise it is tied to VOUT. cell names another subcircuit of the same ports, such as the gate-probed copy. #}
+{% macro dut(tag, load, probe=false, supply=none, cell="ldo") %}
 {% set vin = supply if supply else "vin_" ~ tag %}
 * LDO at {{ load|sci }} A
 {% if not supply %}
 Vin_{{ tag }} {{ vin }} 0 {vdd}
 {% endif %}
 Ib_{{ tag }} {{ vin }} ibias_{{ tag }} {{ '{' }}{{ sizing.bias.ibias_a|sci }}*ibias_scale{{ '}' }}
-X{{ tag }} {{ vin }} 0 vout_{{ tag }} {{ 'vsns_' ~ tag if probe else 'vout_' ~ tag }} vref ibias_{{ tag }} {{ vin }} ldo
+X{{ tag }} {{ vin }} 0 vout_{{ tag }} {{ 'vsns_' ~ tag if probe else 'vout_' ~ tag }} vref ibias_{{ tag }} {{ vin }} {{ cell }}
 Il_{{ tag }} vout_{{ tag }} 0 {{ load|sci }}
 Cl_{{ tag }} vout_{{ tag }} esr_{{ tag }} {{ spec.load.cap_f|sci }}
 Resr_{{ tag }} esr_{{ tag }} 0 {{ spec.load.esr_ohm|sci }}

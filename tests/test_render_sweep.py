@@ -1,0 +1,114 @@
+"""Load sweep rendering tests."""
+
+import tomllib
+
+import pytest
+
+from arimul import render, ringing, size
+from arimul import spec as specmod
+from arimul.errors import InputError
+from conftest import ROOT
+
+
+def prediction_rows(zetas):
+    """A sizing's predictions with one row a corner, each with its least zeta and the load where it lies."""
+    return {"predictions": {f"row{i}": {"sweep": {"zeta_min": zeta, "zeta_at_load_a": load}}
+                            for i, (zeta, load) in enumerate(zetas)}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_damp_loads_are_distinct_inside_the_range(reverse):
+    spec = specmod.load(ROOT / "specs" / "ldo.yaml")
+    zetas = [(0.5, 143e-6), (0.47, 349e-6), (0.49, 143e-6), (0.46, 5e-3), (0.45, 10e-6), (0.48, 224e-6)]
+    zetas = zetas[::-1] if reverse else zetas
+    loads = render.damp_loads(spec, prediction_rows(zetas))
+    print(f"damp_loads(): {', '.join(f'{a * 1e6:g} uA' for a in loads)}")
+    assert loads == [143e-6, 224e-6, 349e-6]
+
+
+@pytest.mark.parametrize("zetas", [[(0.61, 10e-6), (0.48, 224e-6), (0.55, 5e-3)],
+                                   [(0.55, 5e-3), (0.48, 224e-6), (0.61, 10e-6)],
+                                   [(0.47, 10e-6), (0.52, 5e-3)],
+                                   [(0.52, 5e-3), (0.47, 10e-6)]],
+                         ids=["middle", "middle reversed", "lightest first", "lightest last"])
+def test_damp_load_takes_the_least_zeta(zetas):
+    least = min(zetas)
+    print(f"damp_load(): zeta {', '.join(f'{z:g} at {a * 1e6:g} uA' for z, a in zetas)} gives "
+          f"{least[1] * 1e6:g} uA")
+    assert render.damp_load(prediction_rows(zetas)) == least[1]
+
+
+@pytest.mark.parametrize("sizing", [{}, {"predictions": {}}, {"predictions": None}],
+                         ids=["no key", "empty", "null"])
+def test_damp_load_refuses_a_sizing_without_predictions(sizing):
+    print(f"damp_load() of a sizing with {sizing or 'no predictions'} is refused")
+    with pytest.raises(InputError) as e:
+        render.damp_load(sizing)
+    assert e.value.field == "predictions"
+
+
+def test_damp_load_refuses_a_row_without_damping():
+    print("damp_load() of a prediction row without zeta_min is refused")
+    sizing = {"predictions": {"tt_27_1.5": {"sweep": {"pm_min_deg": 60.0, "at_load_a": 1e-4, "loads": 15}}}}
+    with pytest.raises(InputError):
+        render.damp_load(sizing)
+
+
+def test_sweep_points_are_tagged_in_load_order():
+    spec = specmod.load(ROOT / "specs/ldo.yaml")
+    points = render.sweep_points(spec)
+    print(f"sweep_points(): {len(points)} loads, {points[0]} to {points[-1]}")
+    assert [tag for tag, _ in points] == [f"{i:02d}" for i in range(len(points))]
+    loads = [load for _, load in points]
+    assert loads == sorted(loads) and len(set(loads)) == len(loads)
+    assert loads[0] == spec["load"]["min_a"] and loads[-1] == spec["load"]["max_a"]
+    assert tuple(loads) == size.sweep_loads(spec)
+
+
+def subcircuit(text, name):
+    """The .subckt line and the device lines of one subcircuit, without comments or blank lines."""
+    lines = iter(text.splitlines())
+    for line in lines:
+        if line.split()[:2] == [".subckt", name]:
+            head = line.split()
+            break
+    else:
+        raise AssertionError(f"no subcircuit {name}")
+    devices = []
+    for line in lines:
+        if line.startswith(".ends"):
+            return head, devices
+        if line.strip() and not line.startswith("*"):
+            devices.append(" ".join(line.split()))
+    raise AssertionError(f"subcircuit {name} has no .ends")
+
+
+def test_gate_probed_copy_matches_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("render_all(): ldo_gate in benches/loop_sweep.sp is netlist/ldo.spice's ldo but for its name, "
+          "the probe sources and Mp's gate")
+    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
+    ldo_head, ldo = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
+    gate_head, gate = subcircuit((tmp_path / "benches/loop_sweep.sp").read_text(), "ldo_gate")
+
+    # Compare the ports and the device lines
+    assert gate_head[2:] == ldo_head[2:]
+    assert len(gate) == len(set(gate)) and len(ldo) == len(set(ldo))
+    only_gate, only_ldo = set(gate) - set(ldo), set(ldo) - set(gate)
+    print(f"  ldo_gate only: {sorted(only_gate)}")
+    print(f"  ldo only: {sorted(only_ldo)}")
+    [mp] = only_ldo
+    assert mp.split()[:4] == ["XMp", "VOUT", "ng", "VIN"]
+    probed = mp.split()
+    probed[2] = "pg"
+    assert only_gate == {"Vgate ng pg dc 0 ac 0", "Igate 0 pg dc 0 ac 0", " ".join(probed)}
+
+
+def test_ringing_limit_is_that_of_45_degrees():
+    rows = tomllib.loads((ROOT / "signoff/ldo.toml").read_text())["spec"]
+    [row] = [r for r in rows if r["name"] == "ringing"]
+    limit = ringing.limit_for_margin(45)
+    print(f"signoff/ldo.toml ringing max {row['max']:g} against limit_for_margin(45) = {limit:.5f}")
+    assert row["max"] <= limit
+    assert row["max"] == pytest.approx(limit, abs=0.001)
+    assert "min" not in row

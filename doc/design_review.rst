@@ -131,7 +131,9 @@ names its row in ``signoff/pending``.
      - The model and a ``loop_sweep`` testbench sweep the load from 10 uA to 5 mA at five or more points a
        decade. The locked binding row ``pm_sweep`` holds the least PM over the sweep to 45 deg or more.
      - Row ``pm_sweep`` on the schematic, then after extraction.
-     - Not built yet (``ldo:spec:pm_sweep*``, ``arimul:review:pm_load_sweep``).
+     - Met on the schematic: the least PM over 15 loads is 67.2 deg (ff -40 C, VIN 1.2 V, 92 uA), against
+       92.8 deg or more at 5 mA, so the least does lie inside the range. The model is within 1.6 deg of it
+       (own row ``pm_sweep_err``, ``.ci/run`` on a clean clone of 771cb1f, 2026-12-23). Open until the LDO is drawn (``ldo:spec:pm_sweep``).
    * - R2-2
      - The probe at VSNS leaves the minor loop through Cc closed. With right-half-plane poles in the minor
        loop, T = 0.1 w0 / (s (1 - 0.2 s/w0 + s^2/w0^2)) crosses once at about 91 deg, yet the LDO
@@ -140,8 +142,9 @@ names its row in ``signoff/pending``.
      - A second probe at the pass gate on the schematic, which cuts both loops, and an own binding ringing
        row after a small load step at each tested load.
      - The ringing row and the pass-gate probe.
-     - Not built yet. The Cb review's scratch probe at the pass gate gave 31 to 35 deg at 5 mA (case R5-1,
-       ``arimul:review:minor_loop``).
+     - The ringing row is met on the schematic at every corner: at most 0.191 against 0.233 (ss 85 C, VIN
+       1.2 V, 143 uA, ``.ci/run`` on a clean clone of 771cb1f, 2026-12-23). The probe in the pass gate lead gives 37.9 to 50.3 deg, least at 5 mA, so its
+       stretch row stands unmet (``arimul:stretch:pm_gate``).
    * - R2-3
      - At ff 85 C, VIN 1.55 V, with its gate at VIN, the disabled pass device (W 800 to 1,000 um, L 1 um)
        leaks about ten times the 100 nA allowed for the start-up block and the disabled LDO together.
@@ -171,9 +174,9 @@ names its row in ``signoff/pending``.
      - The loop testbench found the first sizing at 35.8 to 41 deg at 5 mA, because past the zero of Cc the
        return ratio sits near 0 dB up to a pair of zeta 0.13. Cc, Cc2 and Kx do not move that level. Cb
        (case R5-1) damps the pair, and the sizing now holds the model's least PM with the loop gain scaled
-       by 3 dB either way. On the schematic PM is 103.6 to 112.7 deg at 5 mA and 80.2 to 88.1 deg at 10 uA,
-       with the model within 1.9 deg (``signoff run signoff/ldo.toml``, 2026-12-23). Row ``pm_sweep`` has
-       no testbench yet (``ldo:spec:pm_sweep*``).
+       by 3 dB either way and then by the least damping of the closed loop. On the schematic PM is 92.8 to
+       99.5 deg at 5 mA, 78.6 to 87.6 deg at 10 uA and at least 67.2 deg over the sweep, with the model
+       within 1.6 deg everywhere (``.ci/run`` on a clean clone of 771cb1f, 2026-12-23). Line regulation is 4.83 mV/V.
    * - R3-2
      - With the mended sizing at 5 mA, PM is 69 deg at the VSNS probe and the gain margin is over 9 dB, yet
        the least-damped closed-loop pair has zeta 0.17 at 93 kHz (0.22 at ss, 0.15 at ff), a half-period
@@ -181,11 +184,13 @@ names its row in ``signoff/pending``.
      - medium
      - No change to the row. It is kept because a pair at zeta 0.17 rings, and it holds the ringing at
        VOUT to what a 45 deg two-pole loop gives. The ratio is defined exactly as successive extrema of opposite
-       sign about the settled value (an ideal zeta 0.42 network gives 0.232 in ngspice), and the model
+       sign about the settled value (an ideal zeta 0.42 network gives 0.234 in ngspice), and the model
        predicts the least-damped pair so that sizing can aim at it. Where no sizing meets the row after
        three recorded attempts, it stands unmet with its best figure.
-     - The ringing row and its check on ideal networks.
-     - Not built yet. Its parts come with the stability work (``arimul:review:minor_loop``).
+     - The ringing row and its check on ideal networks (``tests/test_ringing_measure.py``).
+     - In ngspice an ideal zeta 0.42 network gives 0.234 (the exact ratio is 0.2337), zeta 0.2 gives 0.527
+       and zeta 1.5 gives 0. The sizing aims at zeta 0.5 and the model's least is 0.475. The row is met on
+       the schematic at every corner, at most 0.191 (``.ci/run`` on a clean clone of 771cb1f, 2026-12-23).
    * - R3-3
      - At 10 uA every closed-loop pole is real (PM 80 to 86 deg), so a load step gives one extremum and no
        second. The ringing measure fails and signoff voids the run.
@@ -193,7 +198,8 @@ names its row in ``signoff/pending``.
      - The figure is 0 when the second extremum lies below a floor tied to the first. The measure is
        listed in the testbench's ``may_fail`` only where a search expects it.
      - The ringing row's check on an overdamped ideal network.
-     - Not built yet. Its parts come with the stability work (``arimul:review:minor_loop``).
+     - The overdamped network and 1 uV wiggles on an overdamped response both read 0. At 10 uA the row reads
+       0 at every corner, with no ``may_fail`` needed.
    * - R3-4
      - The CI budget leaves out the load sweep and the ringing transients. 27 points x 14 loads x (op and
        2 ac) is over 1,100 analyses, and ringing at every tested load is up to 378 transients, some over
@@ -202,8 +208,10 @@ names its row in ``signoff/pending``.
      - One corner of each is timed before its rows are written. The ringing row runs at 10 uA, at the load
        of least predicted damping and at 5 mA only. CI prints each stage's time.
      - Stage times printed by CI.
-     - Not built yet. Its parts come with the stability work (``ldo:spec:pm_sweep*``,
-       ``arimul:review:minor_loop``). The stage times are printed already, as for DR-8.
+     - One corner (tt, nine runs) took 43 s for the sweep and 58 s for the ringing on eight cores before
+       the rows were written. The ringing runs at 10 uA, 5 mA and the three loads where some corner's
+       predicted damping is least. The LDO's sign-off stage grew from about 190 s to 525 s, and the whole
+       ``.ci/run`` took 1,124 s on eight cores (``.ci/run`` on a clean clone of 771cb1f, 2026-12-23).
    * - R4-1
      - At ss 85 C, VIN 1.2 V and 5 mA a 900 um pass device needs its gate at about 0.13 V. The follower then
        leaves n1 at 0.121 V, below what the cascode M6C needs above n6 (0.109 V), so M6C runs in triode.
@@ -275,8 +283,9 @@ names its row in ``signoff/pending``.
        and n2 needs its own damping, and the sizing must hold the lower of the two probes and the ringing row.
        That work comes with the pass-gate probe and the ringing row.
      - The pass-gate probe and the ringing row at ss -40 C, 1.2 V and ff 85 C, 1.8 V, at 700 uA and 5 mA.
-     - Not built yet (``arimul:review:minor_loop``). The figures are the reviewer's scratch runs on the
-       schematic.
+     - Mended. Cb grew to 13 pF and Cc to 28.4 pF, chosen by the closed loop's least damping. The ringing
+       row is met at every corner (at most 0.191) and the probe in the pass gate lead gives 37.9 to 50.3 deg
+       (``.ci/run`` on a clean clone of 771cb1f, 2026-12-23). Under 45 deg above about 2 mA it stays listed (``arimul:stretch:pm_gate``).
    * - R5-2
      - With Cb, a VIN ramp from 0 in 100 us at 10 uA overshoots VOUT to 1.033 V at ss -40 C, 1.2 V and 1.056 V
        at tt 27 C, 1.5 V (0.999 and 1.000 V without Cb), and VOUT is still 22 and 44 mV high after 1 ms. An EN
@@ -285,9 +294,10 @@ names its row in ``signoff/pending``.
      - The start-up block soft-starts VREF or holds the amplifier for longer than nb's slew. No binding row
        covers it today.
      - The start-up testbench with a VIN ramp and an EN step at every corner, at 10 uA and no load.
-     - Not built yet (``arimul:review:startup_overshoot``, ``arimul:bench:startup``).
+     - Worse with the larger Cb, see case R6-1 (``arimul:review:startup_overshoot``,
+       ``arimul:bench:startup``).
    * - R5-3
-     - Past the first crossing at 5 mA, |T| at VSNS peaks 3.0 dB below unity at ss and ff. With the loop gain
+     - Past the first crossing at 5 mA, the magnitude of T at VSNS peaks 3.0 dB below unity at ss and ff. With the loop gain
        scaled by +6 dB PM falls to 47 deg (ss) and 40 deg (ff). The sizing's 3 dB allowance leaves no margin
        for mismatch and extraction.
      - medium
@@ -337,11 +347,60 @@ names its row in ``signoff/pending``.
      - low
      - None yet. The area row decides.
      - Row ``area`` after layout.
-     - Not built yet (``ldo:spec:area*``).
+     - Cc and Cb are now 51 plates, about 20,400 um2 before spacing. Not drawn yet (``ldo:spec:area*``).
    * - R5-9
      - Mismatch moves M4's current, and with it the pole at nb, by a few percent, and the MiM corner moves Cb
        and Cc together.
      - low
      - None. The ss and ff runs already use R and C high and low.
      - The 40-sample mismatch run with the pass-gate probe at 5 mA.
-     - Not built yet (``arimul:review:minor_loop``).
+     - Not run yet. The corners move the probe in the pass gate lead between 37.9 and 50.3 deg
+       (``arimul:stretch:pm_gate``, ``arimul:bench:offset``).
+   * - R6-1
+     - With Cb at 13 pF a VIN ramp from 0 to 1.8 V in 100 us at 10 uA overshoots VOUT by 724 mV at ss -40 C
+       and settles within 1 % only after 42.9 ms (259 mV and 17.7 ms with Cb at 3.25 pF). An EN step gives
+       532 mV and 33.4 ms, and at tt 27 C, VIN 1.8 V the ramp and the step give 335 and 413 mV. With EN
+       low M4 carries no current, so Cb holds nb near VIN and M8 is off. n1 and ng fall, and Mp charges
+       1 uF at about 70 mA. When VOUT reaches 1.0 V, nb is still at 1.49 V, and the tail's 0.45 uA slews
+       13.5 pF for another 15 us.
+     - high
+     - None in this sizing, because the ringing row needs Cb. A soft start (VREF ramped over about 200 us,
+       or the pass current limited until FB nears VREF) or a precharge of nb at enable is needed, with own
+       rows for start-up overshoot and settling.
+     - The start-up testbench with a VIN ramp and an EN step at every corner (a 100 kohm load, because an
+       ideal 10 uA source pulls the disabled output to -4 V).
+     - Open. The figures are the reviewer's scratch runs on the schematic (``arimul:review:startup_overshoot``,
+       ``arimul:bench:startup``).
+   * - R6-2
+     - PSRR at 10 kHz is 6.3 dB at ss 85 C, VIN 1.2 V, 5 mA and 14.9 dB at 10 uA, against the 40 dB stretch
+       row. At 100 kHz and 5 mA the output ripple exceeds the input by up to 1.5 dB. Cb costs 1.0 to 1.3 dB.
+     - medium
+     - None in this sizing. The pass gate does not follow VIN, which Cb does not cause.
+     - The PSRR testbench.
+     - Open. The figures are the reviewer's scratch runs (``arimul:bench:psrr``).
+   * - R6-3
+     - A VIN step from 1.2 to 1.8 V in 1 us lifts VOUT by 200 to 213 mV at 5 mA, and by 98 to 108 mV at
+       10 uA, where it is still 85 to 97 mV high after 1 ms. The falling step gives 126 to 192 mV of
+       undershoot. No row covers a VIN edge.
+     - medium
+     - None yet. The edge that the tile's storage capacitor and the start-up hand-over can make decides
+       whether a row is needed.
+     - A line-step testbench, with the start-up block's hand-over.
+     - Open. The figures are the reviewer's scratch runs (``arimul:review:line_step``).
+   * - R6-4
+     - The ringing testbench stepped only 143 uA between the ends, the least-damped load at ss, but at ff 85 C,
+       VIN 1.8 V the least-damped load is 349 uA, where the ratio is 0.152 against 0.072 at 143 uA.
+     - low
+     - The testbench now steps every load where some corner's predicted damping is least (143, 224 and
+       349 uA), besides 10 uA and 5 mA.
+     - The ringing row.
+     - Met at every corner, at most 0.191 (ss 85 C, VIN 1.2 V, 143 uA).
+   * - R6-5
+     - The ratio reads low when a real pole adds to the first extremum. At ss 85 C, VIN 1.2 V a step from
+       10 uA to 224 uA gives 0.221, the highest seen, while 1 % and 10 % steps give 0.192. At ff 85 C a fit
+       of the waveform's tail gives 0.03 and 0.10 where the measure gives 0 and 0.072.
+     - low
+     - None. The row holds the response at VOUT as defined, and the model prints the pair's own damping
+       beside it (zeta 0.475 at worst). A large step from 10 uA to the least-damped load would add a row.
+     - The reviewer's scratch ringing decks with steps of 1 %, 10 % and 100 % and a load release.
+     - Every figure seen is under 0.233. No unit case of a real pole plus a pair is written yet.

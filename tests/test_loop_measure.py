@@ -210,3 +210,36 @@ def test_least_margin_over_three_crossings(tmp_path, case):
         assert figures["crossings_test"] == 3
         assert figures["pm_test_deg"] == pytest.approx(analytic[worst][1], abs=0.5)
         assert figures["ugf_test_hz"] == pytest.approx(analytic[worst][0], rel=0.01)
+
+
+def measure_inside(loop, folder, sweep=SWEEP):
+    """Run Tian's probe with its sources inside a subcircuit instance x1, as the pass gate probe has them."""
+    text = ("* loop probe inside a subcircuit test\n"
+            "{% from 'tian.j2' import tian_runs %}\n"
+            "x1 probed\n"
+            ".subckt probed\n"
+            + loop.netlist()
+            + "vgate drv sns dc 0 ac 0\nigate 0 sns dc 0 ac 0\n"
+            ".ends\n"
+            ".control\nset num_threads=1\n"
+            "{{ tian_runs([('t', 'x1.drv', 'x1.sns', 'v.x1.vgate', 'i.x1.igate')], sweep) }}\n"
+            "wrdata loop_t.txt t_t\n"
+            ".endc\n.end\n")
+    spice.run(render.environment().from_string(text).render(sweep=sweep), folder, ())
+    return post.read_return_ratio(folder / "loop_t.txt")
+
+
+@pytest.mark.ngspice
+def test_probe_inside_a_subcircuit_reads_the_same_loop(tmp_path):
+    need("ngspice")
+    loop = two_pole_loop()
+    f, t = measure_inside(loop, tmp_path)
+
+    # Compare with the analytic ratio and the closed-form margin
+    expected = loop.return_ratio(f)
+    worst = float(np.max(np.abs(t / expected - 1)))
+    fc, pm = two_pole_margin()
+    figures = post.margin_figures("test", f, t)
+    print(f"largest relative error {worst:.2e}; PM {figures['pm_test_deg']:.3f} deg against {pm:.3f} deg")
+    assert worst < 1e-3
+    assert figures["pm_test_deg"] == pytest.approx(pm, abs=0.5)

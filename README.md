@@ -51,7 +51,7 @@ these targets:
 | `designs/ldo.sizing.yaml` | device sizes and the model's predictions, written by `arimul size` |
 | `arimul/` | the package (`spec`, `lut`, `circuit`, `model` with the paper's equations, `size`, `sizing`, `kit`, `predict`, `post`, `render`) |
 | `arimul/templates/` | Jinja2 templates of the netlists, testbenches and Magic layout scripts |
-| `netlist/ldo.spice`, `benches/*.sp` | the LDO's netlist and its testbenches (loop, dc, dropout, line, load_step) |
+| `netlist/ldo.spice`, `benches/*.sp` | the LDO's netlist and its testbenches (loop, loop_sweep, ringing, dc, dropout, line, load_step) |
 | `netlist/`, `benches/`, `layout/` | rendered views, committed, each with a first line that names its generator |
 | `signoff/` | signoff configurations, the locked limits files and the pending list |
 | `doc/` | the design notes (`doc/ldo.md`, `doc/capmult.md`) and the design review table (`doc/design_review.rst`) |

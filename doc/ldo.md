@@ -52,11 +52,14 @@ for a reason that a single-device run or a simulation showed:
 - The pass device is 2,000 um wide, in fingers of 10 um. With narrower fingers, sky130's edge leakage
   raises the off current per width about 2.6 times (0.84 nA/um at 10 um against 2.17 nA/um at 2 um,
   ff 85 C, gate at VIN), and the kit's pfet models end at 1 mm a device, so Mp is 20 devices of 100 um.
-- Cb (3.25 pF) sits on the sense node nb. Without it the loop testbench found 35.8 to 41 deg at 5 mA.
-  Past the zero of Cc the return ratio stays near 0 dB up to the pair of eq. (10), whose zeta is about
-  0.13, and Cc, Cc2 and Kx do not move that level (it goes as beta gm2 / gM3). Cb lowers the multiplier's
-  pole gM4 / (2 pi (Cc2 + Cx + Cb)) from about 3 MHz to about 260 kHz, near the pair, where the real part
-  of eq. (2)'s Ceq damps it. Cb carries no DC current, so Iq, dropout and line regulation do not change.
+- Cb (13 pF, 16 plates of 20 x 20 um) sits on the sense node nb. Without it the loop testbench found 35.8
+  to 41 deg at 5 mA. Past the zero of Cc the return ratio stays near 0 dB up to the pair of eq. (10), whose
+  zeta is about 0.13, and Cc, Cc2 and Kx do not move that level (it goes as beta gm2 / gM3). Cb lowers the
+  multiplier's pole gM4 / (2 pi (Cc2 + Cx + Cb)) from about 3 MHz to about 51 kHz at tt 27 C, near the
+  closed-loop pair, where the real part of eq. (2)'s Ceq damps it. A 3.25 pF Cb already held the phase
+  margin, but the output still rang after a small load step (see the attempts below), so the sizing now
+  chooses Cb for the least damping of the closed loop too. Cb carries no DC current, so Iq, dropout and
+  line regulation do not change, but it slows nb at start-up (design review case R6-1).
 - The divider draws about 3.9 uA at the worst corner instead of 1.2 to 1.7 uA, because the wider pass
   device leaks 1.68 uA there and the divider must take at least twice that.
 
@@ -64,7 +67,7 @@ for a reason that a single-device run or a simulation showed:
 
 `make size` runs `arimul size specs/ldo.yaml` on the tables in `build/lut` and writes
 `build/size/ldo.sizing.yaml`. signoff holds the committed `designs/ldo.sizing.yaml` byte-equal to it, and
-`make views` copies it over. The sizing takes about 70 s on eight cores.
+`make views` copies it over. The sizing takes about 200 s on eight cores.
 
 | step | rule |
 |---|---|
@@ -72,12 +75,15 @@ for a reason that a single-device run or a simulation showed:
 | divider | the longest segment whose current at ff 85 C, VIN 1.8 V, R low is at least twice the pass device's off current; ngspice applies res_xhigh_po's temperature coefficients to its heads only, not to its body, so the segment is taken at 25 C, which gives the lower current |
 | Iq | at no load, ff 85 C, VIN 1.8 V and IBIAS x1.2 it must stay within the 10 uA limit, else the sizing is refused |
 | buffer | n1 must rise with ng at every corner, temperature and VIN end, else the buffer has two states and the sizing is refused |
-| compensation | Kx (2 or 4), M3's fingers, the Cc array, Cc2 and the Cb array by the model's least phase margin over the load sweep (10 uA to 5 mA, five loads a decade) at every corner, temperature and VIN end, with the loop gain also scaled by 3 dB either way; among the candidates at 55 deg or more, the best line regulation of the tables, then the least MiM |
+| compensation | Kx (2 or 4), M3's fingers, the Cc array (6 to 40 plates), Cc2 (7 or 10 um) and the Cb array (4 to 20 plates) by the model's least phase margin over the load sweep (10 uA to 5 mA, five loads a decade, 15 loads) at every corner, temperature and VIN end, with the loop gain also scaled by 3 dB either way; among the candidates at 55 deg or more, the least damping of a closed-loop pole pair over the same points, up to zeta 0.5; among those, the best line regulation of the tables, then the least MiM |
 
 The 3 dB allowance is there because the heavy-load return ratio can run close to unity past its first
 crossing, where a dB of model error changes the crossings and the least phase margin by tens of degrees.
 Cc2 is kept at 7 um or more, because below that the test cell's own capacitance at n1 swamps
-(1 + Kx) Cc2 and the cell can no longer measure the multiplier.
+(1 + Kx) Cc2 and the cell can no longer measure the multiplier. Above 10 um it damps the closed-loop pair
+less at every Cc and Cb tried, so the search stops there. The damping target is 0.5 rather than the 0.42
+of a 45 deg two-pole loop, because the ringing testbench reads the pair somewhat less damped than the
+model does.
 
 The operating point at each condition comes from the tables alone: the bias diode, the pair's split that
 balances n1, the mirrors and cascodes at their own drain voltages, the pass gate for the load, the sense
@@ -85,24 +91,28 @@ and the sinks, and the follower's gate. The loop is the paper's node equations, 
 named extensions: the divider ratio, Cc2 as eq. (2) with Cx, the gate capacitance at n2, the two input
 devices driving the two diode nodes, the follower's pole, and the filtered dynamic sink. Eq. (6) as
 printed is kept and reported beside it. `arimul predict --corner ss --temp -40 --vin 1.2 --load 5e-3`
-prints the model's figures at one condition.
+prints the model's figures at one condition. Without `--load` it prints every load of the sweep, with the
+least PM, the load where it lies, the most unity crossings and the least-damped closed-loop pair.
 
 ## Predicted figures
 
-From `make size` on 2026-12-23 with seven workers, the run that wrote the committed sizing file:
+From `arimul size` on 2026-12-23 with eight workers, the run that wrote the committed sizing file:
 
 | figure | value | condition |
 |---|---|---|
 | Iq at no load | 8.71 uA | ff 85 C, VIN 1.8 V |
 | pass off current | 1.68 uA | same |
 | n1 above n6 | 102 to 170 mV | ss, VIN 1.2 V, 5 mA |
-| least PM of the search, loop gain +-3 dB | 57.3 deg | ff 27 C, VIN 1.8 V, 2.1 mA |
-| PM at 10 uA | 80.5 to 88.1 deg | every corner |
-| PM at 5 mA | 104.1 to 112.2 deg | every corner |
-| least PM over the sweep | 68.8 deg | ff -40 C, VIN 1.2 V, 92 uA |
+| least PM of the search, loop gain +-3 dB | 55.6 deg | ff 27 C, VIN 1.2 V, 143 uA |
+| least damping of the search | zeta 0.475 | ss 85 C, VIN 1.2 V, 143 uA |
+| PM at 10 uA | 78.9 to 87.5 deg | every corner |
+| PM at 5 mA | 93.8 to 99.4 deg | every corner |
+| least PM over the sweep | 66.3 deg | ff -40 C, VIN 1.2 V, 92 uA |
+| least-damped closed-loop pair | zeta 0.475 at 29.5 kHz | ss 85 C, VIN 1.2 V, 143 uA |
 | line regulation (tables) | 5.71 mV/V | ss -40 C, 5 mA |
 | VOUT(1.2 V) - VOUT(1.8 V) at 5 mA | -2.6 to -3.5 mV | ss |
-| Cc by eq. (12) | 2.91 pF | tt 27 C, 5 mA, zeta 0.707; the sizing uses 24.4 pF |
+| Cc by eq. (12) | 2.91 pF | tt 27 C, 5 mA, zeta 0.707; the sizing uses 28.4 pF |
+| Cc and Cb | 35 and 16 plates of 20 x 20 um | 20,400 um2 of MiM before spacing |
 
 The paper compares its 20 pF of Cc with 99 pF for nested Miller compensation, but gives no gm values, so
 that comparison is context only.
@@ -125,6 +135,20 @@ source and 1 uF with 10 mohm.
 | dropout | VIN from 1.8 down to 1.0 V at 5 mA; the highest VIN where VOUT is 1 % below its value at 1.8 V | dropout_mv, ng_dropout_mv |
 | line | VIN from 1.2 to 1.8 V at 10 uA and 5 mA | line_reg_mv_v (the worse load), line_light_mv_v, line_heavy_mv_v |
 | load_step | 10 uA to 5 mA at 20 us and back at 220 us, 1 us edges, 200 us windows | undershoot_mv, overshoot_mv, settle_us (1 % band about VOUT at the end of the window) |
+| loop_sweep | 15 LDOs at the loads of the sweep with the Tian probe at VSNS, and 15 with a second probe in the pass gate lead; the post script predicts the least PM at VSNS for the run's own conditions | pm_min_deg, pm_min_load_ua, pm_min_pred_deg, pm_min_err_deg, pm_gate_min_deg, and PM, gain margin and crossings at every load of both probes |
+| ringing | LDOs at 10 uA, at every load where some corner's predicted damping is least (143, 224 and 349 uA) and at 5 mA; each load steps up by 10 % with a 1 us edge, and VOUT is kept for 600 us at a 50 ns step | ringing_max (the worst load), and each load's ratio and first extremum |
+
+The probe in the pass gate lead cuts both the main loop and the loop through Cc, which the probe at VSNS
+leaves closed. It needs its own copy of the LDO (`ldo_gate`, rendered from the same template), with the
+Tian probe between the follower's node ng and Mp's gate, so it runs on the schematic only.
+
+The ringing figure is the ratio of two successive extrema of opposite sign about the settled value (VOUT at
+the end of the window). The first extremum is the farthest excursion past the settled value in the
+direction that VOUT first moves, so the shift of the settled value with load is not taken for a peak. A
+second extremum under 2 % of the first reads 0, as an overdamped response does. The limit of the own row,
+0.233, is the ratio of a two-pole loop of 45 deg phase margin (zeta 0.420), which
+`arimul.ringing.limit_for_margin(45)` computes. The step must be held at a fiftieth of the ringing period
+or less, because the deviation is about 0.02 to 0.2 mV on 1 V, and a coarser step reads the ringing low.
 
 The kit's res_xhigh_po model has a body resistance that turns negative near 76 V a segment, so the
 divider and the Rz chain have false DC solutions with nodes at hundreds of volts, and gmin or source
@@ -136,56 +160,68 @@ above regulation on the pass device's off current, so only its node range is che
 solves every point afresh, so the line and dropout decks step VIN one Newton solve at a time.
 
 Each measure is checked on a network of known answer (`tests/test_loop_measure.py`,
-`tests/test_step_measure.py`, `tests/test_post_loop.py`): Tian's return ratio on an ideal two-pole loop
-and on loops with three crossings, the dropout search on an ideal regulator, and undershoot, overshoot
-and settling on RC and RLC networks.
+`tests/test_step_measure.py`, `tests/test_post_loop.py`, `tests/test_ringing_measure.py`): Tian's return
+ratio on an ideal two-pole loop and on loops with three crossings, the dropout search on an ideal
+regulator, undershoot, overshoot and settling on RC and RLC networks, and the ringing ratio in ngspice on a
+series RLC and on an ideal two-pole loop at zeta 0.42 (0.234), 0.2 (0.527) and 1.5 (0), each with a 1 mV
+step on 1 V.
 
 ## Results on the schematic
 
-From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 70de239 (2026-12-23, 216 s
-on eight cores), on the schematic, since the LDO is not drawn yet. Every binding row except area is met at every corner.
+From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 771cb1f (2026-12-23, 525 s on
+eight cores), on the schematic, since the LDO is not drawn yet. Every binding row except area is met at
+every corner.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| pm_light | 80.2 deg | ss 27 C, VIN 1.2 V | 45 deg or more |
-| pm_heavy | 103.6 deg | ff 85 C, VIN 1.2 V | 45 deg or more |
+| pm_light | 78.6 deg | ss 27 C, VIN 1.2 V | 45 deg or more |
+| pm_heavy | 92.8 deg | ff 85 C, VIN 1.2 V | 45 deg or more |
+| pm_sweep | 67.2 deg | ff -40 C, VIN 1.2 V, 92 uA | 45 deg or more |
 | pm_light_err | 0.6 deg | ff -40 C, VIN 1.2 V | 10 deg |
-| pm_heavy_err | 1.9 deg | ss -40 C, VIN 1.2 V | 10 deg |
+| pm_heavy_err | 1.2 deg | ss 85 C, VIN 1.2 V | 10 deg |
+| pm_sweep_err (own) | 1.6 deg | ff 27 C, VIN 1.8 V | 10 deg |
+| ringing (own) | 0.191 | ss 85 C, VIN 1.2 V, 143 uA | 0.233 |
 | iq | 8.24 uA | ff 85 C, VIN 1.8 V | 10 uA |
 | dropout | 151 mV | ss 85 C | 200 mV |
-| undershoot | 19.1 mV | ss 85 C, VIN 1.2 V | 50 mV |
+| undershoot | 18.3 mV | ss 85 C, VIN 1.2 V | 50 mV |
 | line_reg | 4.83 mV/V | ss -40 C, 5 mA | 5 mV/V |
 | noload_vout (stretch) | 0.58 % | ff 85 C, VIN 1.8 V | 3 % |
 | accuracy (stretch) | 2.56 % | tt, sample 24 of 40 | 2 %, missed by 3 samples |
+| pm_gate (own, stretch) | 37.9 deg | ss 27 C, VIN 1.5 V, 5 mA | 45 deg, missed in 19 of 27 runs |
 
-Line regulation is met by 3 %. The load sweep, the probe at the pass gate and the ringing row are not
-built yet, and a scratch probe at the pass gate gave only 31 to 35 deg at 5 mA (design review case
-R5-1), so the loop is not yet shown stable by every measure.
+Line regulation is met by 3 %. The least PM over the sweep lies at 92 uA, inside the load range, as the
+model predicts. The ringing is least damped at the loads of some hundred uA, where the model puts the
+least-damped pair too, and at 5 mA it is at most 0.15. The probe in the pass gate lead reads 45 deg or
+more up to about 2 mA and 37.9 to 50.3 deg at 5 mA, so the loop through Cc keeps less margin than the
+main loop. Of the planted faults, pass_half_width is caught by dropout (254.8 mV). cc2_tenth raises the
+phase margin, as the model predicts, so it stays a listed miss. A scratch run with the fault shows that
+the ringing row would see it: 0.24 to 0.31 at 5 mA and 1.60 at ss 85 C, VIN 1.2 V.
 
 ## Crossings outside the specification's corners
 
-`signoff/crossings/ldo.toml` runs the loop, dc, line and load-step testbenches at the corners that the
-specification does not pair: ss with R and C low, ff with R and C high, and sf and fs with both, at -40,
-27 and 85 C and VIN 1.2 and 1.8 V (42 points a row). It needs the sf and fs tables
-(`arimul lut --corners sf fs`) and is not part of CI. The run of 2026-12-23 (`signoff run
-signoff/crossings/ldo.toml --only spec`, working tree) misses three rows:
+`signoff/crossings/ldo.toml` runs the loop, loop_sweep, ringing, dc, line and load-step testbenches at the
+corners that the specification does not pair: ss with R and C low and IBIAS x1.2, ff with R and C high and
+IBIAS x0.8, and sf and fs with both, at -40, 27 and 85 C and VIN 1.2 and 1.8 V (42 points a row). It needs
+the sf and fs tables (`arimul lut --corners sf fs`) and is not part of CI. The run of 2026-12-23
+(`signoff run signoff/crossings/ldo.toml --only spec`, the sizing of commit 771cb1f) misses two rows:
 
 | row | worst | where | what was seen |
 |---|---|---|---|
 | line_reg | 46.3 mV/V at 10 uA | fs, R and C low, 85 C | at VIN 1.8 V VOUT rises to 1.02 to 1.035 V at 10 uA (dc testbench), and the unloaded LDO floats to 1.67 to 1.73 V, so the fast pass device's off current is the likely cause; not traced further |
 | line_reg | 33.8 mV/V at 5 mA | sf, R and C high, 85 C | the fault is at VIN 1.2 V and 5 mA at every sf point (18 to 34 mV/V), where the slow pass device needs the most gate drive; not traced further |
-| pm_heavy_err | 11.1 deg | sf, R and C high, 85 C, VIN 1.2 V | the model's PM against the testbench's at 5 mA |
+| pm_heavy_err | 13.3 deg | sf, R and C high, 85 C, VIN 1.2 V | the model's PM against the testbench's at 5 mA (11.0 deg at sf, R and C low) |
 
-PM is 79.2 deg or more at 10 uA and 90.1 deg or more at 5 mA, Iq is at most 8.20 uA and the undershoot
-at most 23.6 mV where the runs gave figures. Eleven runs gave none: every run at fs, 85 C with R and C
-high, and at VIN 1.8 V with R and C low, in the dc, loop and load-step testbenches, the line run at fs,
-R and C high, 85 C, and one load step at sf, R and C high, 27 C, VIN 1.2 V. At fs and 85 C the unloaded
-LDOs of the seed float VOUT up on the fast pass device's off current, the 500 us ramp does not bring them
-back, and the Newton solve from there fails. The load step at sf stopped on an overflow during gmin
-stepping. The sizing checks its headroom and the buffer at tt, ss and ff only, so these misses stay listed
-in `signoff/pending` until it covers sf and fs.
+Where the runs gave figures, the least PM over the sweep is 67.5 deg (sf, R and C low, 27 C, VIN 1.2 V),
+the model is within 2.0 deg of it, and the ringing ratio is at most 0.200 (sf, R and C high, 85 C, VIN
+1.8 V). PM is 77.5 deg or more at 10 uA and 86.9 deg or more at 5 mA, Iq is at most 8.20 uA and the
+undershoot at most 24.2 mV. The probe in the pass gate lead gives 37.9 deg at worst (ff, R and C high,
+-40 C, VIN 1.8 V). At fs and 85 C three or four runs of each testbench give no figure: the unloaded LDOs of
+the seed float VOUT up on the fast pass device's off current, the 500 us ramp does not bring them back,
+and the Newton solve from there fails. One load step at sf, R and C high, 27 C, VIN 1.2 V stopped on an
+overflow. The sizing checks its headroom and the buffer at tt, ss and ff only, so these misses stay
+listed in `signoff/pending` until it covers sf and fs.
 
-## Attempts at the phase margin at 5 mA
+## Attempts at the phase margin and the ringing
 
 Each attempt was sized by the model and run through the loop and line testbenches on the schematic on
 2026-12-23. PM is the least at 5 mA over the 27 points, line regulation the worst over 9.
@@ -203,3 +239,19 @@ the test cell's Ceq rows, so Cb was taken. Its design review is in `doc/design_r
 Note that the capacitor-multiplier test cell does not contain Cb. With Cb drawn in it the locked row
 ceq_pole_err misses by 26 to 28 %, because the row compares the half-value frequency of Im(Y)/omega
 with fp itself, and the two part when Cx + Cb is many times Cc2.
+
+The probe at VSNS does not see the loop through Cc, so the ringing row was added with the load sweep.
+Each attempt below was sized by the model and run through the loop_sweep and ringing testbenches on the
+schematic on 2026-12-23 (`signoff sim`, working tree).
+
+| attempt | sizes that moved | ringing, worst | probe in the pass gate lead | least PM over the sweep |
+|---|---|---|---|---|
+| Cb 3.25 pF | as above | 0.42 to 0.44 at 5 mA (a 2 % step, design review case R5-1) | 31 to 35 deg at 5 mA | not run |
+| Cb 6.5 pF | Cb 8 plates, Cc 30 plates | 0.250 to 0.268 at 847 uA (tt -40 and 27 C) | 39.4 to 41.6 deg at 5 mA (tt) | 69.6 deg (tt) |
+| Cb 13 pF | Cb 16 plates, Cc 35 plates | 0.191 (ss 85 C, VIN 1.2 V, 143 uA) | 37.9 to 50.3 deg at 5 mA | 67.2 deg |
+
+The third is the committed sizing. Its ringing row is met at every corner. The probe in the pass gate
+lead still reads under 45 deg above about 2 mA, where the ringing at VOUT is at most 0.15, so that
+stretch row stands unmet. The model puts the damping highest near 16 plates of Cb, because a larger Cb
+pulls the multiplier's pole under the pair and lets a slower pair form at 5 mA (with 30 plates of Cc,
+zeta 0.48 at 16 plates of Cb, 0.43 at 20 and 0.36 at 32).

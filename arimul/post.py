@@ -14,7 +14,7 @@ from . import ringing as ringingmod
 from . import sizing as sizingmod
 from . import spec as specmod
 from .errors import InputError
-from .spice import SimulationError, parse_prints
+from .spice import SimulationError, parse_prints, read_wrdata
 
 CEQ_PRINTS = ("ceq_lf_pf", "fp_meas_hz")
 # Return ratios the loop bench writes, one file a load end
@@ -103,27 +103,7 @@ def ceq(args):
 def read_return_ratio(path):
     """Frequencies (Hz) and the complex return ratio from an ngspice wrdata file of one complex vector
     (columns: frequency, real, imaginary). A missing, short, garbled or non-finite file is an error."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as e:
-        raise SimulationError(f"{path}: cannot be read: {e.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(x) for x in fields]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-        if len(values) != 3:
-            raise SimulationError(f"{path}:{number}: {len(values)} columns, expected frequency, real, imaginary")
-        rows.append(values)
-    if len(rows) < 3:
-        raise SimulationError(f"{path}: {len(rows)} rows, too few for a sweep")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: a value is not finite")
+    data = np.array(read_wrdata(path, ("frequency", "real", "imaginary"), 3, "a sweep"))
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
@@ -271,18 +251,16 @@ def main(argv=None):
     c.add_argument("--sizing", default="designs/ldo.sizing.yaml")
     c.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
     c.set_defaults(func=ceq)
-    lp = sub.add_parser("loop", help="the loop's margins at both load ends against the prediction")
-    lp.add_argument("--limits", default="signoff/ldo.limits.toml")
-    lp.add_argument("--spec", default="specs/ldo.yaml")
-    lp.add_argument("--sizing", default="designs/ldo.sizing.yaml")
-    lp.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
-    lp.set_defaults(func=loop)
-    sw = sub.add_parser("loop_sweep", help="the least PM over the load sweep at VSNS, against the prediction, and in the pass gate lead")
-    sw.add_argument("--limits", default="signoff/ldo.limits.toml")
-    sw.add_argument("--spec", default="specs/ldo.yaml")
-    sw.add_argument("--sizing", default="designs/ldo.sizing.yaml")
-    sw.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
-    sw.set_defaults(func=loop_sweep)
+    for name, func, about in (
+            ("loop", loop, "the loop's margins at both load ends against the prediction"),
+            ("loop_sweep", loop_sweep, "the least PM over the load sweep at VSNS, against the prediction, "
+                                       "and in the pass gate lead")):
+        lp = sub.add_parser(name, help=about)
+        lp.add_argument("--limits", default="signoff/ldo.limits.toml")
+        lp.add_argument("--spec", default="specs/ldo.yaml")
+        lp.add_argument("--sizing", default="designs/ldo.sizing.yaml")
+        lp.add_argument("--tables", default="build/lut", help="gm/ID tables (default: build/lut)")
+        lp.set_defaults(func=func)
     rg = sub.add_parser("ringing", help="the output's ringing after a small load step, greatest of every tag")
     rg.add_argument("--spec", default="specs/ldo.yaml")
     rg.add_argument("--sizing", default="designs/ldo.sizing.yaml")

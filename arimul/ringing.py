@@ -2,11 +2,10 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from .spice import SimulationError
+from .spice import read_wrdata
 
 
 def files(damp_count=1):
@@ -130,24 +129,5 @@ def limit_for_margin(pm_deg):
 def read_waveform(path):
     """Times (s) and values from an ngspice wrdata file of one real vector (columns: time, value).
     A missing, short, garbled or non-finite file is an error."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as e:
-        raise SimulationError(f"{path}: cannot be read: {e.strerror}") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(x) for x in line.split()]
-        except ValueError:
-            raise SimulationError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-        if len(values) != 2:
-            raise SimulationError(f"{path}:{number}: {len(values)} columns, expected time and value")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise SimulationError(f"{path}: {len(rows)} rows, too few for a step response")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: a value is not finite")
+    data = np.array(read_wrdata(path, ("time", "value"), MIN_POINTS, "a step response"))
     return data[:, 0], data[:, 1]

@@ -39,6 +39,32 @@ def parse_prints(text, names, source="run.log"):
     return found
 
 
+def read_wrdata(path, columns, min_rows, what):
+    """The rows of an ngspice wrdata file as a list of lists of floats, each of len(columns) values. A
+    missing, short, garbled or non-finite file is an error, which names the file, the line and what the
+    file should hold."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as e:
+        raise SimulationError(f"{path}: cannot be read: {e.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(x) for x in line.split()]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if len(values) != len(columns):
+            raise SimulationError(f"{path}:{number}: {len(values)} columns, expected {', '.join(columns)}")
+        if any(v != v or v in (float("inf"), float("-inf")) for v in values):
+            raise SimulationError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise SimulationError(f"{path}: {len(rows)} rows, too few for {what}")
+    return rows
+
+
 def run(deck_text, folder, names, deck_name="deck.sp"):
     """Write the deck into folder, run ngspice there on one thread and return the named prints."""
     if shutil.which("ngspice") is None:

@@ -78,25 +78,18 @@ def sweep_points(spec):
     return [(f"{i:02d}", load) for i, load in enumerate(size.sweep_loads(spec))]
 
 
-def damp_load(sizing):
-    """The load of least predicted damping over every corner of the sizing's predictions."""
+def damp_loads(spec, sizing):
+    """Every load inside the specification's range where some corner of the sizing's predictions has its
+    least damping, lightest first, so that the ringing testbench steps each corner's least-damped load."""
     table = sizing.get("predictions")
     if not table:
         raise InputError("sizing", "predictions", "missing; run arimul size")
     try:
-        least = min(table.values(), key=lambda row: row["sweep"]["zeta_min"])
-        return least["sweep"]["zeta_at_load_a"]
+        loads = {row["sweep"]["zeta_at_load_a"] for row in table.values()}
     except (KeyError, TypeError):
         raise InputError("sizing", "predictions", "a row has no least damping over the sweep; run arimul size "
                                                   "again") from None
-
-
-def damp_loads(spec, sizing):
-    """Every load inside the specification's range where some corner of the sizing's predictions has its
-    least damping, lightest first, so that the ringing testbench steps each corner's least-damped load."""
-    damp_load(sizing)
-    ends = (spec["load"]["min_a"], spec["load"]["max_a"])
-    return sorted({row["sweep"]["zeta_at_load_a"] for row in sizing["predictions"].values()} - set(ends))
+    return sorted(loads - {spec["load"]["min_a"], spec["load"]["max_a"]})
 
 
 def context(spec, sizing):

@@ -15,7 +15,6 @@ def files(damp_count=1):
     return {tag: f"ringing_{tag}.txt" for tag in tags}
 
 
-FILES = files()
 MIN_POINTS = 5
 # Read a second extremum under 2 % of the first as none, so that settling wiggles near the final value give 0
 # rather than a ratio. The 45 deg limit is more than ten times higher.
@@ -68,9 +67,9 @@ def ringing_ratio(t, v):
     # moves the settled value, and that shift can exceed the excursion, so the start is not an extremum.
     first = int(np.argmax(sign * deviation))
     peak = sign * deviation[first]
-    if peak <= 0:
-        return Ringing(ratio=0.0, settled_v=settled, first_s=float(t[first]), first_v=float(deviation[first]))
     found = Ringing(ratio=0.0, settled_v=settled, first_s=float(t[first]), first_v=float(deviation[first]))
+    if peak <= 0:
+        return found
 
     # Find the lobe of opposite sign between the next two zero crossings
     opposite = np.nonzero(sign * deviation[first:] < 0)[0]

@@ -307,19 +307,22 @@ def sweep_jobs(sizing, spec, folder, corners, vins, loads):
             for name, temp, cond in corners for vin in vins for load in loads]
 
 
+def with_capacitors(ldo, op, lp):
+    """A point's loop parameters with the capacitors of another sizing at the point's R/C corner."""
+    cond = op.conditions
+    return replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond), cb=ldo.mim("Cb", cond))
+
+
 def least_margin(results, sizing, spec, f):
     """The least PM over every point, with the capacitors of this sizing set into each point's loop
     parameters: (pm, key, margins)."""
     worst = (math.inf, None, None)
+    ldo = circuit.Ldo(sizing, None, spec)
     for key, (op, lp, error) in results.items():
         if lp is None:
             return -math.inf, key, error
-        name, temp, vin, load = key
-        cond = op.conditions
-        ldo = circuit.Ldo(sizing, None, spec)
-        q = replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond), cb=ldo.mim("Cb", cond))
         try:
-            m = robust_margins(q, f)
+            m = robust_margins(with_capacitors(ldo, op, lp), f)
         except ValueError as e:
             return -math.inf, key, str(e)
         if m.pm_deg < worst[0]:
@@ -335,9 +338,7 @@ def least_damping(results, sizing, spec):
     for key, (op, lp, error) in results.items():
         if lp is None:
             return -math.inf, key
-        cond = op.conditions
-        q = replace(lp, cc=ldo.mim("Cc", cond), cc2=ldo.mim("Cc2", cond), cb=ldo.mim("Cb", cond))
-        zeta, _ = model.closed_loop_damping(q)
+        zeta, _ = model.closed_loop_damping(with_capacitors(ldo, op, lp))
         if zeta < worst[0]:
             worst = (zeta, key)
     return worst

@@ -26,32 +26,20 @@ def test_damp_loads_are_distinct_inside_the_range(reverse):
     assert loads == [143e-6, 224e-6, 349e-6]
 
 
-@pytest.mark.parametrize("zetas", [[(0.61, 10e-6), (0.48, 224e-6), (0.55, 5e-3)],
-                                   [(0.55, 5e-3), (0.48, 224e-6), (0.61, 10e-6)],
-                                   [(0.47, 10e-6), (0.52, 5e-3)],
-                                   [(0.52, 5e-3), (0.47, 10e-6)]],
-                         ids=["middle", "middle reversed", "lightest first", "lightest last"])
-def test_damp_load_takes_the_least_zeta(zetas):
-    least = min(zetas)
-    print(f"damp_load(): zeta {', '.join(f'{z:g} at {a * 1e6:g} uA' for z, a in zetas)} gives "
-          f"{least[1] * 1e6:g} uA")
-    assert render.damp_load(prediction_rows(zetas)) == least[1]
-
-
 @pytest.mark.parametrize("sizing", [{}, {"predictions": {}}, {"predictions": None}],
                          ids=["no key", "empty", "null"])
-def test_damp_load_refuses_a_sizing_without_predictions(sizing):
-    print(f"damp_load() of a sizing with {sizing or 'no predictions'} is refused")
+def test_damp_loads_refuses_a_sizing_without_predictions(sizing):
+    print(f"damp_loads() of a sizing with {sizing or 'no predictions'} is refused")
     with pytest.raises(InputError) as e:
-        render.damp_load(sizing)
+        render.damp_loads(specmod.load(ROOT / "specs" / "ldo.yaml"), sizing)
     assert e.value.field == "predictions"
 
 
-def test_damp_load_refuses_a_row_without_damping():
-    print("damp_load() of a prediction row without zeta_min is refused")
+def test_damp_loads_refuses_a_row_without_damping():
+    print("damp_loads() of a prediction row without its least-damped load is refused")
     sizing = {"predictions": {"tt_27_1.5": {"sweep": {"pm_min_deg": 60.0, "at_load_a": 1e-4, "loads": 15}}}}
     with pytest.raises(InputError):
-        render.damp_load(sizing)
+        render.damp_loads(specmod.load(ROOT / "specs" / "ldo.yaml"), sizing)
 
 
 def test_sweep_points_are_tagged_in_load_order():

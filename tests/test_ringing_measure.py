@@ -280,7 +280,7 @@ def test_post_needs_a_file_for_every_damped_load(tmp_path, monkeypatch, capsys):
 
 
 def write_tags(folder, ratios):
-    for (tag, name), ratio in zip(ringing.FILES.items(), ratios):
+    for (tag, name), ratio in zip(ringing.files().items(), ratios):
         write_waveform(folder / name, *second_order(zeta_for(ratio), "load"))
 
 
@@ -295,7 +295,7 @@ def test_post_prints_the_greatest(run_dir, capsys, ratios):
     write_tags(run_dir, ratios)
     assert post.main(["ringing"]) == 0
     figures = printed(capsys)
-    for tag, ratio in zip(ringing.FILES, ratios):
+    for tag, ratio in zip(ringing.files(), ratios):
         assert figures[f"ringing_{tag}"] == pytest.approx(ratio, rel=1e-3)
         assert figures[f"ringing_{tag}_first_mv"] < 0
         assert figures[f"ringing_{tag}_second_us"] > 0
@@ -304,7 +304,7 @@ def test_post_prints_the_greatest(run_dir, capsys, ratios):
 
 def test_post_leaves_out_a_missing_second(run_dir, capsys):
     write_tags(run_dir, (0.1, 0.2, 0.3))
-    write_waveform(run_dir / ringing.FILES["damp"], *second_order(1.5, "load"))
+    write_waveform(run_dir / ringing.files()["damp"], *second_order(1.5, "load"))
     assert post.main(["ringing"]) == 0
     figures = printed(capsys)
     assert figures["ringing_damp"] == 0
@@ -332,12 +332,12 @@ def garble(path):
                          ids=["missing", "garbled", "flat", "descending"])
 def test_post_refuses_damage(run_dir, capsys, damage, reason):
     write_tags(run_dir, (0.1, 0.2, 0.3))
-    damage(run_dir / ringing.FILES["heavy"])
+    damage(run_dir / ringing.files()["heavy"])
     assert post.main(["ringing"]) == 1
     out, err = capsys.readouterr()
     print(err.strip())
     assert " = " not in out
-    assert ringing.FILES["heavy"] in err and reason in err
+    assert ringing.files()["heavy"] in err and reason in err
 
 
 def test_post_without_its_folder_fails(monkeypatch, capsys):

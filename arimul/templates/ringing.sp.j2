@@ -25,7 +25,7 @@ op
 alter il_{{ tag }} pwl = [ 0 {{ load|sci }} {{ t.edge_s|sci }} {{ (load * (1 + t.step_fraction))|sci }} ]
 {% endfor %}
 
-* Hold the step at a fiftieth of the ringing period or less, because the deviation is about 1 mV on 1 V
+* Hold the step at a fiftieth of the ringing period or less, because the deviation is a fraction of a mV on 1 V
 tran {{ t.step_s|sci }} {{ t.stop_s|sci }} 0 {{ t.step_s|sci }}
 {{ check(tags, 0, 0) }}
 

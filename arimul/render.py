@@ -26,16 +26,17 @@ OUTPUTS = (
     ("ringing.sp.j2", "benches/ringing.sp", "*"),
 )
 
-# Sweeps and windows of the testbenches (SI units)
+# Sweeps and windows of the testbenches (SI units). Each step is the coarsest that moves its figure by under a
+# tenth of its margin against half the step.
 BENCHES = {
-    "dropout.sp.j2": {"start_v": 1.0, "step_v": 0.002, "drop_fraction": 0.01},
-    "line.sp.j2": {"step_v": 0.01},
+    "dropout.sp.j2": {"start_v": 1.0, "step_v": 0.01, "drop_fraction": 0.01},
+    "line.sp.j2": {"step_v": 0.05},
     # Each window after an edge is fixed, because 10 uA discharges 1 uF at only 10 mV/ms
-    "load_step.sp.j2": {"up_s": 20e-6, "down_s": 220e-6, "stop_s": 420e-6, "edge_s": 1e-6, "step_s": 50e-9,
+    "load_step.sp.j2": {"up_s": 20e-6, "down_s": 220e-6, "stop_s": 420e-6, "edge_s": 1e-6, "step_s": 200e-9,
                         "settle_band_v": 0.01},
-    "loop_sweep.sp.j2": {"ac": "dec 40 0.1 100meg"},
+    "loop_sweep.sp.j2": {"ac": "dec 20 0.1 100meg"},
     # The window lets the light load settle, since the last sample is the settled value
-    "ringing.sp.j2": {"step_fraction": 0.1, "edge_s": 1e-6, "step_s": 50e-9, "stop_s": 600e-6},
+    "ringing.sp.j2": {"step_fraction": 0.1, "edge_s": 1e-6, "step_s": 200e-9, "stop_s": 600e-6},
 }
 
 

@@ -22,6 +22,10 @@ FLOOR = 0.02
 # wrdata writes nine significant digits, so a deviation of a few units in the last digit is rounding, not a step
 RESOLUTION = 1e-7
 START_TOLERANCE = 1e-9
+# The settled value (the last sample) must be known to 2 % of the first extremum, as the floor, judged from
+# the motion of the last quarter of the window. An error of that size moves the ratio by about as much.
+TAIL = 0.25
+SETTLE = 0.02
 
 
 @dataclass(frozen=True)
@@ -67,8 +71,23 @@ def ringing_ratio(t, v):
     # moves the settled value, and that shift can exceed the excursion, so the start is not an extremum.
     first = int(np.argmax(sign * deviation))
     peak = sign * deviation[first]
+
+    # Refuse a window whose end still moves, because its last sample is then no settled value. Carry the
+    # tail's motion back to the first extremum at its own rate, since a slow drift shifts the whole response.
+    # A response that passes the settled value by less than the floor of its travel is held to the travel.
+    excursion = peak > FLOOR * reach
+    scale = peak if excursion else reach
+    tail = t >= t[-1] - TAIL * (t[-1] - t[0])
+    drift = np.max(np.abs(deviation[tail]))
+    error = drift * max(1.0, (t[-1] - t[first]) / (TAIL * (t[-1] - t[0])))
+    if error > SETTLE * scale:
+        raise ValueError(f"not settled: the last {TAIL:.0%} of the window moves {drift:.3g} V, {error:.3g} V at "
+                         f"the first extremum's time, over {SETTLE:.0%} of its {scale:.3g} V")
     found = Ringing(ratio=0.0, settled_v=settled, first_s=float(t[first]), first_v=float(deviation[first]))
-    if peak <= 0:
+
+    # Read an excursion under the floor of the travel as none, because rounding wiggles about a level that
+    # the output approaches from one side would otherwise give a ratio near 1
+    if not excursion:
         return found
 
     # Find the lobe of opposite sign between the next two zero crossings

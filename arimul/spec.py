@@ -36,7 +36,7 @@ SCHEMA = {
 }
 
 ROW_KEYS = {"figure": STR, "min": NUM, "max": NUM, "unit": STR, "stretch": BOOL, "samples": INT, "at": "at"}
-ROW_REQUIRED = ("figure", "unit")
+ROW_REQUIRED = ("figure",)
 CORNER_KEYS = {"name": STR, "process": STR, "vdd": NUM, "temp": NUM, "res": STR, "cap": STR, "ibias_scale": NUM}
 CORNER_REQUIRED = ("name", "process", "vdd", "temp", "ibias_scale")
 AT_KEYS = ("temp", "vdd")

@@ -226,6 +226,29 @@ def test_loop_sweep_takes_the_least_at_each_probe(sweep_dir, sweep_points, capsy
     assert out["pm_min_err_deg"] == pytest.approx(abs(predicted - out["pm_min_deg"]), abs=1e-3)
 
 
+
+def resonant(pm_deg):
+    """The three-pole ratio with a resonant peak of 10 at three times the crossing, which lifts it over
+    unity again, so that it crosses unity three times."""
+    w, s = 3 * CROSSING_W, 2j * math.pi * SWEEP_F
+    return three_pole(pm_deg) * (s ** 2 + 2 * 0.5 * w * s + w ** 2) / (s ** 2 + 2 * 0.05 * w * s + w ** 2)
+
+
+@pytest.mark.parametrize("where", ["lightest", "heaviest"])
+def test_loop_sweep_takes_the_most_crossings(sweep_dir, sweep_points, run_dir, capsys, where):
+    count = len(sweep_points)
+    sweep_dir(rising(count), falling(count))
+    index = 0 if where == "lightest" else count - 1
+    tag = sweep_points[index][0]
+    write_ratio(run_dir / f"loop_s{tag}.txt", SWEEP_F, resonant(rising(count)[index]))
+    expected = model.phase_margin(SWEEP_F, resonant(rising(count)[index])).crossings
+    out = sweep_figures(capsys)
+    print(f"loop_sweep: {expected} unity crossings at the {where} load at VSNS, one elsewhere: "
+          f"crossings_max {out['crossings_max']:g}, at the gate {out['crossings_gate_max']:g}")
+    assert expected == 3
+    assert out[f"crossings_s{tag}"] == 3
+    assert out["crossings_max"] == 3 and out["crossings_gate_max"] == 1
+
 def test_loop_sweep_names_the_gate_figures(sweep_dir, sweep_points, capsys):
     count = len(sweep_points)
     sweep_dir(rising(count), falling(count))

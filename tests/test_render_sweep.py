@@ -93,10 +93,10 @@ def test_gate_probed_copy_matches_the_netlist(tmp_path, monkeypatch):
 
 
 def test_ringing_limit_is_that_of_45_degrees():
-    rows = tomllib.loads((ROOT / "signoff/ldo.toml").read_text())["spec"]
+    rows = tomllib.loads((ROOT / "signoff/ldo.limits.toml").read_text())["spec"]
     [row] = [r for r in rows if r["name"] == "ringing"]
     limit = ringing.limit_for_margin(45)
-    print(f"signoff/ldo.toml ringing max {row['max']:g} against limit_for_margin(45) = {limit:.5f}")
+    print(f"the locked ringing row: max {row['max']:g} against limit_for_margin(45) = {limit:.5f}")
     assert row["max"] <= limit
     assert row["max"] == pytest.approx(limit, abs=0.001)
     assert "min" not in row

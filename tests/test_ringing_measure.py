@@ -119,6 +119,104 @@ def test_wiggles_at_the_settled_value_read_zero():
     assert m.ratio == 0
 
 
+
+def drifting(zeta, drift):
+    """A load response whose settled value drifts by drift times the step over the window."""
+    t, v = second_order(zeta, "load")
+    return t, v + drift * STEP_V * t / t[-1]
+
+
+def rising_tail(zeta):
+    """A load response that rises by the whole step over the last third of the window."""
+    t, v = second_order(zeta, "load")
+    return t, v + STEP_V * np.clip(3 * t / t[-1] - 2, 0, 1) ** 2
+
+
+@pytest.mark.parametrize("case, zeta, make", [("drift of 20 % of the step", 0.3, lambda: drifting(0.3, 0.2)),
+                                              ("rising tail", 0.42, lambda: rising_tail(0.42))],
+                         ids=["drift", "rising_tail"])
+def test_unsettled_window_is_refused(monkeypatch, case, zeta, make):
+    t, v = make()
+
+    # Show what the last sample as the settled value would read
+    with monkeypatch.context() as m:
+        m.setattr(ringing, "SETTLE", math.inf)
+        blind = ringing.ringing_ratio(t, v).ratio
+    print(f"zeta {zeta} with a {case}: {blind:.3f} without the settling check, true {overshoot(zeta):.3f}")
+    assert abs(blind - overshoot(zeta)) > 0.1
+
+    with pytest.raises(ValueError, match="not settled") as e:
+        ringing.ringing_ratio(t, v)
+    print(e.value)
+
+
+@pytest.mark.parametrize("scale, settled", [(0.9, True), (1.1, False)], ids=["inside", "past"])
+def test_settling_just_inside_and_past(scale, settled):
+    # A linear drift moves the last quarter by a quarter of itself, and the first extremum by nearly all
+    m = ringing.ringing_ratio(*second_order(0.42, "load"))
+    first = abs(m.first_v)
+    reach_back = (1 - m.first_s / WINDOW_S) / ringing.TAIL
+    drift = scale * ringing.SETTLE * first / (ringing.TAIL * reach_back) / STEP_V
+    t, v = drifting(0.42, drift)
+    print(f"drift {drift * STEP_V * ringing.TAIL * 1e6:.3f} uV over the last quarter, first extremum "
+          f"{first * 1e6:.1f} uV, {scale} of the {ringing.SETTLE} allowed")
+    if settled:
+        assert ringing.ringing_ratio(t, v).ratio == pytest.approx(overshoot(0.42), abs=0.03)
+    else:
+        with pytest.raises(ValueError, match="not settled"):
+            ringing.ringing_ratio(t, v)
+
+
+@pytest.mark.parametrize("wiggle", [0.0, 1e-4], ids=["monotone", "wiggle past the end"])
+def test_monotone_response_is_held_to_its_travel(wiggle):
+    # A load step at light load settles at a new level without passing it, but for rounding
+    t, v = second_order(1.5, "step")
+    v = v + wiggle * STEP_V * np.sin(2 * math.pi * F0 * t) * (t > t[-1] / 2)
+    assert ringing.ringing_ratio(t, v).ratio == 0
+    with pytest.raises(ValueError, match="not settled"):
+        ringing.ringing_ratio(t[: len(t) // 40], v[: len(v) // 40])
+    print(f"an overdamped step with a wiggle of {wiggle} of the step passes its whole window and fails its "
+          "first half period")
+
+
+
+@pytest.mark.parametrize("scale, counted", [(1.05, True), (0.95, False)], ids=["above", "below"])
+def test_excursion_floor_of_the_travel(scale, counted):
+    # Drop by the shift plus the excursion, swing back half the excursion past the new level, then hold it
+    shift = 1e-3
+    excursion = scale * ringing.FLOOR * shift / (1 - scale * ringing.FLOOR)
+    times = np.array([0, 10e-6, 20e-6, 30e-6, 200e-6])
+    levels = OFFSET_V - shift - np.array([-shift, excursion, -0.5 * excursion, 0, 0])
+    t = np.linspace(0, 200e-6, 20001)
+    m = ringing.ringing_ratio(t, np.interp(t, times, levels))
+    print(f"excursion {excursion * 1e6:.2f} uV past a shift of {shift * 1e3:g} mV, {scale} of the floor of the "
+          f"travel: ratio {m.ratio:.3f}")
+    assert m.ratio == (pytest.approx(0.5, rel=1e-3) if counted else 0)
+
+@pytest.mark.parametrize("scale, flat", [(1.05, False), (0.95, True)], ids=["above", "below"])
+def test_resolution_just_above_and_below(scale, flat):
+    t, v = second_order(0.42, "load")
+    shape = (v - OFFSET_V) / np.max(np.abs(v - v[0]))
+    v = OFFSET_V + scale * ringing.RESOLUTION * OFFSET_V * shape
+    print(f"travel of {scale} times the resolution on {OFFSET_V:g} V")
+    if flat:
+        with pytest.raises(ValueError, match="flat"):
+            ringing.ringing_ratio(t, v)
+    else:
+        assert ringing.ringing_ratio(t, v).ratio == pytest.approx(overshoot(0.42), rel=0.05)
+
+
+@pytest.mark.parametrize("scale, late", [(0.95, False), (1.05, True)], ids=["inside", "past"])
+def test_start_tolerance_just_inside_and_past(scale, late):
+    t, v = second_order(0.42, "load")
+    t = t + scale * ringing.START_TOLERANCE * (t[-1] - t[0])
+    print(f"window starting {t[0] * 1e15:.3f} fs after the step, {scale} of the tolerance")
+    if late:
+        with pytest.raises(ValueError, match="not at the step"):
+            ringing.ringing_ratio(t, v)
+    else:
+        assert ringing.ringing_ratio(t, v).ratio == pytest.approx(overshoot(0.42), rel=1e-3)
+
 def test_refusals():
     t, v = second_order(0.42, "load")
     cases = {

@@ -13,12 +13,14 @@ STEP = render.BENCHES["load_step.sp.j2"]
 DROPOUT_PRINTS = ("vout_top_v", "dropout_mv", "ng_dropout_mv")
 STEP_PRINTS = ("undershoot_mv", "overshoot_mv", "settle_us")
 VIN_TOP = 1.8
-DROPOUT_SWEEP = f"{DROPOUT['start_v']:g} {VIN_TOP:g} {DROPOUT['step_v']:g}"
+# Sweep the ideal regulator at 2 mV, finer than the testbench, because its sharp corner lies within one
+# testbench step of the 1 % crossing
+DROPOUT_SWEEP = f"{DROPOUT['start_v']:g} {VIN_TOP:g} 0.002"
 LIGHT_A, HEAVY_A = 10e-6, 5e-3
 
 
-def dropout_deck(vdrop, vout_v=1.0, line_slope=0.01):
-    """An ideal regulator as subcircuit xheavy: VOUT = min(VIN - vdrop, vout_v + line_slope (VIN - 1.5)),
+def dropout_deck(vdrop, vout_v=1.0, line_slope=0.01, sag="0"):
+    """An ideal regulator as subcircuit xheavy: VOUT = min(VIN - vdrop, vout_v + line_slope (VIN - 1.5)) - sag,
     with the inner node ng at VIN / 2 - 0.1 V."""
     text = ("* dropout measure test\n"
             f"vin vin 0 {VIN_TOP}\n"
@@ -27,7 +29,7 @@ def dropout_deck(vdrop, vout_v=1.0, line_slope=0.01):
             ".subckt regulator vin vout\n"
             "bng ng 0 v = 0.5 * v(vin) - 0.1\n"
             "rng ng 0 1meg\n"
-            f"bout vout 0 v = min(v(vin) - {vdrop}, {vout_v} + {line_slope} * (v(vin) - 1.5))\n"
+            f"bout vout 0 v = min(v(vin) - {vdrop}, {vout_v} + {line_slope} * (v(vin) - 1.5)) - {sag}\n"
             ".ends\n"
             ".control\nset num_threads=1\n"
             f"dc vin {DROPOUT_SWEEP}\n"
@@ -67,6 +69,24 @@ def test_dropout_beyond_the_sweep_is_refused(tmp_path):
     assert "dropout_mv =" not in (tmp_path / "deck.out").read_text()
 
 
+@pytest.mark.ngspice
+def test_dropout_is_the_highest_crossing(tmp_path):
+    need("ngspice")
+    # Sag 30 mV at VIN 1.4 V, tapering to nothing 0.1 V either side, so VOUT crosses the 1 % line twice
+    v = spice.run(dropout_deck(0.0, vout_v=0.9, line_slope=0.0, sag="0.03 * max(0, 1 - abs(v(vin) - 1.4) / 0.1)"),
+                  tmp_path, DROPOUT_PRINTS)
+
+    # Find both crossings by hand
+    vout_drop = 0.9 * (1 - DROPOUT["drop_fraction"])
+    half_width = 0.1 * (1 - 0.9 * DROPOUT["drop_fraction"] / 0.03)
+    low_mv, high_mv = ((1.4 + side * half_width - vout_drop) * 1e3 for side in (-1, 1))
+    print(f"dropout {v['dropout_mv']:.3f} mV against {high_mv:.3f} mV at the upper crossing "
+          f"({low_mv:.3f} mV at the lower), ng {v['ng_dropout_mv']:.3f} mV")
+    assert high_mv - low_mv > 100
+    assert v["dropout_mv"] == pytest.approx(high_mv, abs=1.0)
+    assert v["ng_dropout_mv"] == pytest.approx((0.5 * (1.4 + half_width) - 0.1) * 1e3, abs=1.0)
+
+
 def step_deck(r, c, inductance=0.0):
     """A 1 V source through r and an inductance into c, loaded by the bench's current step from 10 uA to
     5 mA and back."""
@@ -80,6 +100,26 @@ def step_deck(r, c, inductance=0.0):
             f"rs mid vout_step {r:.6g}\n"
             f"cl vout_step 0 {c:.6g}\n"
             f"il vout_step 0 pwl({pwl})\n"
+            ".control\nset num_threads=1\n"
+            f"tran {STEP['step_s']:.6g} {STEP['stop_s']:.6g} 0 {STEP['step_s']:.6g}\n"
+            "{% include 'step_measure.j2' %}\n"
+            ".endc\n.end\n")
+    return render.environment().from_string(text).render(bench=STEP)
+
+
+def slewed_deck(rise_s, fall_s, c):
+    """A capacitor c on VOUT, loaded by the bench's current step and fed by a current that follows the load up
+    in rise_s and down in fall_s, each ramp starting with the load's edge. A 1 Gohm resistor to 1 V sets the
+    operating point."""
+    up, down, edge = STEP["up_s"], STEP["down_s"], STEP["edge_s"]
+    load = [(0, LIGHT_A), (up, LIGHT_A), (up + edge, HEAVY_A), (down, HEAVY_A), (down + edge, LIGHT_A)]
+    feed = [(0, LIGHT_A), (up, LIGHT_A), (up + rise_s, HEAVY_A), (down, HEAVY_A), (down + fall_s, LIGHT_A)]
+    text = ("* slewed load step measure test\n"
+            "vs src 0 1\n"
+            "rs src vout_step 1g\n"
+            f"cl vout_step 0 {c:.6g}\n"
+            f"il vout_step 0 pwl({' '.join(f'{t:.6g} {i:.6g}' for t, i in load)})\n"
+            f"ifeed 0 vout_step pwl({' '.join(f'{t:.6g} {i:.6g}' for t, i in feed)})\n"
             ".control\nset num_threads=1\n"
             f"tran {STEP['step_s']:.6g} {STEP['stop_s']:.6g} 0 {STEP['step_s']:.6g}\n"
             "{% include 'step_measure.j2' %}\n"
@@ -123,6 +163,22 @@ def test_step_of_an_rc_output(tmp_path):
     assert v["undershoot_mv"] == pytest.approx(swing_mv, rel=0.02)
     assert v["overshoot_mv"] == pytest.approx(swing_mv, rel=0.02)
     assert v["settle_us"] == pytest.approx(settle_us, rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_step_with_a_slow_rise_and_a_fast_fall(tmp_path):
+    need("ngspice")
+    rise, fall, c = 20e-6, 5e-6, 1e-6
+    v = spice.run(slewed_deck(rise, fall, c), tmp_path, STEP_PRINTS)
+
+    # Take the charge between the two ramps of each edge
+    swing = HEAVY_A - LIGHT_A
+    undershoot_mv, overshoot_mv = (swing * (ramp - STEP["edge_s"]) / 2 / c * 1e3 for ramp in (rise, fall))
+    print(f"undershoot {v['undershoot_mv']:.3f} mV against {undershoot_mv:.3f} mV, overshoot {v['overshoot_mv']:.3f} mV "
+          f"against {overshoot_mv:.3f} mV")
+    assert undershoot_mv > 4 * overshoot_mv
+    assert v["undershoot_mv"] == pytest.approx(undershoot_mv, rel=0.01)
+    assert v["overshoot_mv"] == pytest.approx(overshoot_mv, rel=0.01)
 
 
 @pytest.mark.ngspice

@@ -13,16 +13,6 @@ set num_threads=1
 op
 {{ check(["noload", "light", "heavy"], unloaded=["noload"]) }}
 
-* Quiescent current: all of VIN at no load, bias included
-let iq_ua = -i(vin_noload) * 1e6
-
-* Output errors against the target
-let vout_err_pct = abs(v(vout_light) - {{ spec.output.v|sci }}) / {{ spec.output.v|sci }} * 100
-let vout_noload_err_pct = abs(v(vout_noload) - {{ spec.output.v|sci }}) / {{ spec.output.v|sci }} * 100
-let vout_noload_v = v(vout_noload)
-let vout_light_v = v(vout_light)
-let vout_heavy_v = v(vout_heavy)
-let offset_mv = (v(xlight.fb) - v(vref)) * 1e3
-print iq_ua vout_err_pct vout_noload_err_pct vout_noload_v vout_light_v vout_heavy_v offset_mv
+{% include "dc_measure.j2" %}
 .endc
 .end

@@ -77,14 +77,14 @@ alter il_{{ tag }} dc = 0
 alter il_{{ tag }} pwl = [ 0 0 100u {{ load|sci }} ]
 {% endfor %}
 optran 0 1 0 0 1e-6 0
-tran 1u 500u
+tran 5u 500u
 {{ false_solution(tags) }}
 
 * Rarely gmin stepping still ends in a false solution, so try source stepping
 {% for steps in [1, 100] %}
 if retry
   optran 0 0 {{ steps }} 0 1e-6 0
-  tran 1u 500u
+  tran 5u 500u
   {{ false_solution(tags)|indent(2) }}
 end
 {% endfor %}

@@ -16,7 +16,7 @@ set num_threads=1
 {{ seed({"step": spec.load.min_a}) }}
 
 tran {{ t.step_s|sci }} {{ t.stop_s|sci }} 0 {{ t.step_s|sci }}
-{{ check(["step"], 0, 0) }}
+{{ check(["step"], 0) }}
 
 * Undershoot after the rising edge, overshoot after the falling one
 {% include "step_measure.j2" %}

@@ -25,9 +25,9 @@ op
 alter il_{{ tag }} pwl = [ 0 {{ load|sci }} {{ t.edge_s|sci }} {{ (load * (1 + t.step_fraction))|sci }} ]
 {% endfor %}
 
-* Hold the step at a fiftieth of the ringing period or less, because the deviation is a fraction of a mV on 1 V
+* Cap the step, because the deviation is a fraction of a mV on 1 V and the error control would not see it
 tran {{ t.step_s|sci }} {{ t.stop_s|sci }} 0 {{ t.step_s|sci }}
-{{ check(tags, 0, 0) }}
+{{ check(tags, 0) }}
 
 * Write each output for the post script
 {% for tag in tags %}

@@ -16,8 +16,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PY_SRC := $(wildcard arimul/*.py) $(wildcard arimul/templates/*.j2)
 TABLES := build/lut
 SIZED := build/size/ldo.sizing.yaml
-# Workers of the table and sizing pools: every core (CI has two)
-WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
+# Workers of the table and sizing pools: every core this process may run on, as signoff counts them
+WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 RENDERED := netlist/capmult.spice benches/ceq.sp layout/capmult.tcl netlist/ldo.spice \
 	benches/loop.sp benches/dc.sp benches/dropout.sp benches/line.sp benches/load_step.sp \
 	benches/loop_sweep.sp benches/ringing.sp

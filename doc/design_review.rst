@@ -73,8 +73,12 @@ names its row in ``signoff/pending``.
        Q 6 and worst last at Q 8, and ``::test_gain_margin_takes_the_least_of_two_crossings``). The sizing
        chooses by it. The loop testbench's measure does the same
        (``tests/test_loop_measure.py::test_least_margin_over_three_crossings``, both orders, on ideal
-       networks in ngspice). The model predicts that Cc2 at a tenth raises the least PM at 5 mA from 104.1
-       to 108.5 deg, so the fault cannot fail ``pm_heavy`` and is a listed miss (``ldo:faults:cc2_tenth``).
+       networks in ngspice). For the committed sizing the model predicts that Cc2 at a tenth raises the
+       least PM at 5 mA over the 27 points from 93.8 to 97.2 deg, and the least over the load sweep from
+       66.3 to 74.2 deg (``arimul predict`` at every point, with and without the fault's patch, commit
+       b2cfb98). The fault's run of ``signoff run signoff/ldo.toml`` on the same commit gives pm_heavy
+       96.4 deg at least, against 92.8 deg without it, so the fault cannot fail ``pm_heavy`` and is a listed
+       miss (``ldo:faults:cc2_tenth``).
    * - DR-5
      - The native follower sits at VGS -0.03 to -0.42 V and VSB 0.3 to 1.6 V. A table of VGS 0 to 1.8 V
        and VSB 0 and 0.4 V clamps silently and sizes the pass device at about half the width it needs.
@@ -318,7 +322,8 @@ names its row in ``signoff/pending``.
        Cb, and the LDO's loop testbench covers Cb's effect.
      - ``signoff run signoff/capmult.toml`` with and without Cb in the cell.
      - Open (``arimul:review:capmult_cb``). With Cb the cell ended SIGNOFF FAIL on ceq_pole_err
-       (2026-12-23, working tree). Without it the cell signs off, and on the LDO the model's PM is within
+       (2026-12-23, on a copy of the project with Cb drawn into the cell, a change that was not committed).
+       Without it the cell signs off, and on the LDO the model's PM is within
        1.9 deg of the loop testbench at both load ends.
    * - R5-5
      - The 10 uA to 5 mA step in 1 us undershoots 14.3 mV at ss -40 C, 1.2 V and 14.9 mV at ff 85 C, 1.8 V
@@ -404,3 +409,71 @@ names its row in ``signoff/pending``.
        beside it (zeta 0.475 at worst). A large step from 10 uA to the least-damped load would add a row.
      - The reviewer's scratch ringing decks with steps of 1 %, 10 % and 100 % and a load release.
      - Every figure seen is under 0.233. No unit case of a real pole plus a pair is written yet.
+   * - R7-1
+     - With Cb returned to VIN, a VIN ramp from 0 to 1.8 V in 100 us with EN tied to VIN carries nb up with
+       VIN, so M4 and M8 see no VSG and nothing turns the pass device off. At 10 uA VOUT peaks at 1.61 V
+       (ss -40 C) and is still 1.57 V after 3 ms. With Cb returned to VSS the worst of seven corner points
+       was 1.021 V.
+     - high
+     - Cb returns to VSS. Both plates are AC ground, so the loop does not move, while PSRR at 5 mA (tt) rises
+       by 5.6 dB at 10 kHz and 12 dB at 100 kHz. The change is made with the soft start, and the loop rows and
+       their predictions are run again after it.
+     - Rows startup_overshoot and startup_settle, VIN ramp case, at every corner, temperature and VIN.
+     - Open. The figures are the reviewer's scratch runs on the committed netlist. The start-up testbench is
+       not built yet (``ldo:spec:startup_overshoot*``, ``ldo:spec:startup_settle*``,
+       ``arimul:bench:startup``).
+   * - R7-2
+     - An EN step overshoots from the real EN-low state with either plate of Cb. With EN low long enough, nb
+       sits at 1.51 V (ss -40 C, VIN 1.8 V) and M8 is off at the release. VOUT reaches 1.436 V at 10 uA and
+       1.403 V at 5 mA, and is still 1.38 V after 3 ms. A deck started by ``uic`` with 20 us of EN low read
+       2 mV, which came from the deck and not the circuit.
+     - high
+     - A soft start that EN low resets (a reference ramp, a pass current limit, or nb held while EN is low).
+       Every EN case starts from an operating point with EN low.
+     - Rows startup_overshoot and startup_settle, EN cases.
+     - Open. The figures are the reviewer's scratch runs (``ldo:spec:startup_overshoot*``,
+       ``ldo:spec:startup_settle*``).
+   * - R7-3
+     - In the tile the release sags VIN, and the better plate for Cb reverses. With 10 uF of storage at
+       1.45 V fed through 50 kohm (tt 27 C, 10 uA), VIN dips to 1.317 V, and VOUT reaches 1.164 V with Cb
+       to VSS against 1.117 V with Cb to VIN. The 130 mV of sag exceeds the 100 mV that the hysteresis
+       assumes.
+     - medium
+     - The start-up testbench steps EN with VIN a 10 uF capacitor fed by 20 uA at every point, and prints the
+       sag. The cold-start block's hysteresis row counts the sag that the soft start leaves.
+     - The start-up testbench's storage case (``vin_sag_mv``), and the cold-start block's hysteresis and
+       hand-over rows.
+     - Open (``ldo:spec:startup_overshoot*``, ``startup:*``).
+   * - R7-4
+     - A light-load overshoot cannot settle within 500 us. At ff -40 C with a VIN ramp at 10 uA and Cb to
+       VSS, a 21 mV peak passes the overshoot row, but only the load and the divider discharge 1 uF (about
+       13 mV/ms), so VOUT stays out of the 1 % band until 774 us after VIN settles.
+     - high
+     - At 10 uA VOUT must come up from below. Every event runs at all 27 points.
+     - Row startup_settle.
+     - Open (``ldo:spec:startup_settle*``).
+   * - R7-5
+     - Taking VOUT at the end of the window as the settled value hides a slow overshoot. The ramp with Cb to
+       VIN reads 40 mV against a true 610 mV, and the tile case 43 mV against 164 mV.
+     - high
+     - The settled value is VOUT of an operating point with EN high at the window's final VIN and load,
+       solved in the same deck. Each event has a fixed 1 ms window, and VOUT outside the band at its end
+       fails the run. The ringing measure, which takes its settled value from the end of its window, now
+       refuses a window whose last quarter still moves by more than 2 % of the first extremum, carried back
+       to that extremum's time.
+     - The start-up measure's tests on an RC of known slow decay. For the ringing measure
+       ``tests/test_ringing_measure.py::test_unsettled_window_is_refused`` (zeta 0.3 with a drift of 20 %
+       of the step, and zeta 0.42 with a rising tail) and ``::test_settling_just_inside_and_past``.
+     - The ringing measure's tests pass. The start-up measure is open (``ldo:spec:startup_settle*``).
+   * - R7-6
+     - The budget left out the start-up rows. One 3 ms deck with two LDOs takes 12 s on one core, and the
+       rows are about 27 decks before extraction, on top of 5,164 s of CPU (43 minutes on 2 cores) before the
+       layout.
+     - medium
+     - One deck holds every event and both loads. An extracted corner is timed before the rows are written,
+       and CI's time on 2 cores is printed with each issue that adds runs.
+     - The stage times of ``.ci/run`` under ``taskset -c 0,1``.
+     - On two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit b2cfb98) CI took 1,022 s: lut
+       107 s, size 232 s, pytest 129 s and signoff-ldo 534 s, against 2,874 s before. The tests no longer
+       size again, and each testbench runs at the step its figure needs. The start-up deck is not built
+       yet, so it is not timed (``ldo:spec:startup_settle*``).

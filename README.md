@@ -27,10 +27,10 @@ these targets:
 
 | target | what it does |
 |---|---|
-| `make lut` | makes the gm/ID tables in `build/lut/` (`arimul lut`, a process pool over every core, about 80 s on two) |
-| `make size` | sizes the LDO into `build/size/ldo.sizing.yaml` (`arimul size`, a few minutes on two cores) |
+| `make lut` | makes the gm/ID tables in `build/lut/` (`arimul lut`, a process pool over every core, about 110 s on two) |
+| `make size` | sizes the LDO into `build/size/ldo.sizing.yaml` (`arimul size`, about 4 minutes on two cores) |
 | `make render` | renders afresh into `build/render/` |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the LDO's takes about 4 minutes on eight cores) |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the LDO's takes about 9 minutes on two cores) |
 | `make views` | renews the committed sizing, netlists, testbenches and layout scripts from the fresh ones |
 | `make gds` | runs Magic on the layout scripts into `build/gds/` |
 | `make pytest` | runs the tests and prints each test's name and result |

@@ -67,7 +67,8 @@ for a reason that a single-device run or a simulation showed:
 
 `make size` runs `arimul size specs/ldo.yaml` on the tables in `build/lut` and writes
 `build/size/ldo.sizing.yaml`. signoff holds the committed `designs/ldo.sizing.yaml` byte-equal to it, and
-`make views` copies it over. The sizing takes about 200 s on eight cores.
+`make views` copies it over. The sizing took 176 s on eight cores (the size stage of `.ci/run` on a
+clean clone of commit 1fb09aa).
 
 | step | rule |
 |---|---|
@@ -136,7 +137,7 @@ source and 1 uF with 10 mohm.
 | line | VIN from 1.2 to 1.8 V at 10 uA and 5 mA | line_reg_mv_v (the worse load), line_light_mv_v, line_heavy_mv_v |
 | load_step | 10 uA to 5 mA at 20 us and back at 220 us, 1 us edges, 200 us windows | undershoot_mv, overshoot_mv, settle_us (1 % band about VOUT at the end of the window) |
 | loop_sweep | 15 LDOs at the loads of the sweep with the Tian probe at VSNS, and 15 with a second probe in the pass gate lead; the post script predicts the least PM at VSNS for the run's own conditions | pm_min_deg, pm_min_load_ua, pm_min_pred_deg, pm_min_err_deg, pm_gate_min_deg, and PM, gain margin and crossings at every load of both probes |
-| ringing | LDOs at 10 uA, at every load where some corner's predicted damping is least (143, 224 and 349 uA) and at 5 mA; each load steps up by 10 % with a 1 us edge, and VOUT is kept for 600 us at a 50 ns step | ringing_max (the worst load), and each load's ratio and first extremum |
+| ringing | LDOs at 10 uA, at every load where some corner's predicted damping is least (143, 224 and 349 uA) and at 5 mA; each load steps up by 10 % with a 1 us edge, and VOUT is kept for 600 us at a 200 ns step | ringing_max (the worst load), and each load's ratio and first extremum |
 
 The probe in the pass gate lead cuts both the main loop and the loop through Cc, which the probe at VSNS
 leaves closed. It needs its own copy of the LDO (`ldo_gate`, rendered from the same template), with the
@@ -145,10 +146,15 @@ Tian probe between the follower's node ng and Mp's gate, so it runs on the schem
 The ringing figure is the ratio of two successive extrema of opposite sign about the settled value (VOUT at
 the end of the window). The first extremum is the farthest excursion past the settled value in the
 direction that VOUT first moves, so the shift of the settled value with load is not taken for a peak. A
-second extremum under 2 % of the first reads 0, as an overdamped response does. The limit of the own row,
-0.233, is the ratio of a two-pole loop of 45 deg phase margin (zeta 0.420), which
-`arimul.ringing.limit_for_margin(45)` computes. The step must be held at a fiftieth of the ringing period
-or less, because the deviation is about 0.02 to 0.2 mV on 1 V, and a coarser step reads the ringing low.
+second extremum under 2 % of the first reads 0, as an overdamped response does, and so does a first
+extremum under 2 % of the whole travel, where VOUT approaches its new level from one side. The measure
+refuses a window that has not settled: the motion of its last quarter, carried back to the time of the
+first extremum at its own rate, must stay within 2 % of that extremum (of the travel, for a one-sided
+response). At 10 uA, ff 85 C, VIN 1.8 V the light load's response takes about 100 us a time constant, and
+its window uses 0.71 of that allowance; every other load uses under 0.001 of it (the waveforms of the
+`.ci/run` of commit b2cfb98). The limit of the locked row, 0.233, is the ratio of a two-pole loop of 45 deg phase margin
+(zeta 0.420), which `arimul.ringing.limit_for_margin(45)` computes. The transient step is capped, because
+the deviation is about 0.02 to 0.2 mV on 1 V and the error control does not see it.
 
 The kit's res_xhigh_po model has a body resistance that turns negative near 76 V a segment, so the
 divider and the Rz chain have false DC solutions with nodes at hundreds of volts, and gmin or source
@@ -160,17 +166,59 @@ above regulation on the pass device's off current, so only its node range is che
 solves every point afresh, so the line and dropout decks step VIN one Newton solve at a time.
 
 Each measure is checked on a network of known answer (`tests/test_loop_measure.py`,
-`tests/test_step_measure.py`, `tests/test_post_loop.py`, `tests/test_ringing_measure.py`): Tian's return
-ratio on an ideal two-pole loop and on loops with three crossings, the dropout search on an ideal
-regulator, undershoot, overshoot and settling on RC and RLC networks, and the ringing ratio in ngspice on a
-series RLC and on an ideal two-pole loop at zeta 0.42 (0.234), 0.2 (0.527) and 1.5 (0), each with a 1 mV
-step on 1 V.
+`tests/test_step_measure.py`, `tests/test_bench_measures.py`, `tests/test_post_loop.py`,
+`tests/test_ringing_measure.py`): Tian's return ratio on an ideal two-pole loop and on loops with three
+crossings, Iq and the output errors of the dc testbench around an ideal stand-in drawing a known current,
+line regulation from the end points with the worse load first and last, the dropout search on an ideal
+regulator and on one whose VOUT crosses the 1 % line twice, undershoot and overshoot on a network whose
+rising and falling edges differ, and the ringing ratio in ngspice on a series RLC and on an ideal two-pole
+loop at zeta 0.42 (0.234), 0.2 (0.527) and 1.5 (0), each with a 1 mV step on 1 V. The decks' own stops are
+tested at FB 49 and 51 mV from VREF and at a node just inside and just outside -0.1 to 2.0 V, and the
+load-step and ringing decks stop when the LDO leaves regulation anywhere in the window.
+
+### Resolution
+
+Each testbench runs at the coarsest step that moves its figure by less than a tenth of its margin against a
+run at half the step. The figures at the step come from `signoff run signoff/ldo.toml` on commit b2cfb98,
+and those at half the step from `signoff sim signoff/ldo.toml BENCH --schematic` at the same point, on a
+copy of that commit with the step halved in `arimul/render.py`.
+
+| testbench | step | where | figure at the step | at half the step | tenth of the margin |
+|---|---|---|---|---|---|
+| ringing | 200 ns | ss 85 C, VIN 1.2 V | 0.19100 | 0.19094 | 0.0042 |
+| load_step | 200 ns | ss 85 C, VIN 1.2 V | 18.323 mV | 18.330 mV | 3.2 mV |
+| dropout | 10 mV | ss 85 C | 151.58 mV | 151.53 mV | 4.8 mV |
+| line | 50 mV | ss -40 C | 4.8337 mV/V | 4.8333 mV/V | 0.017 mV/V |
+| loop_sweep | 20 points a decade | ff -40 C, VIN 1.2 V | 67.229 deg | 67.233 deg | 2.2 deg |
+
+Against the finer steps of the `.ci/run` of commit 1fb09aa (2 mV, 10 mV, 50 ns and 40 points a decade),
+no point of these rows moved by more than 0.76 mV of dropout (ff 27 C), 0.05 mV of undershoot, 0.021 mV/V
+of line regulation (ff 85 C), 0.0005 of ringing or 0.04 deg of phase margin. The transient that finds each
+LDO's operating point at the start of every deck now takes steps of up to 5 us in place of 1 us. It only
+sets the start of the Newton solves, so Iq, pm_light and pm_heavy came out identical at every point, and
+pm_light_err and the 40 accuracy samples within 1e-5 of their units.
+
+### Run time
+
+On two cores (`taskset -c 0,1 .ci/run` on a clean clone of commit b2cfb98) CI took 1,022 s: venv 11 s, lut
+107 s, size 232 s, pytest 129 s, signoff-capmult 8 s and signoff-ldo 534 s, of which the two faults took
+40 s. signoff's per-run logs of that run give the CPU time of each testbench over all its runs:
+
+| testbench | runs | CPU time |
+|---|---|---|
+| loop_sweep | 27 | 520 s |
+| ringing | 27 | 283 s |
+| dc | 58 (18 and 40 mismatch samples) | 54 s |
+| dropout | 9 | 38 s |
+| loop | 27 | 32 s |
+| load_step | 18 | 30 s |
+| line | 9 | 15 s |
 
 ## Results on the schematic
 
-From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 771cb1f (2026-12-23, 525 s on
-eight cores), on the schematic, since the LDO is not drawn yet. Every binding row except area is met at
-every corner.
+From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit b2cfb98 (2026-12-23, on two
+cores), on the schematic, since the LDO is not drawn yet. Every binding row except area and the start-up
+rows, whose testbench is not built yet, is met at every corner.
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -179,23 +227,24 @@ every corner.
 | pm_sweep | 67.2 deg | ff -40 C, VIN 1.2 V, 92 uA | 45 deg or more |
 | pm_light_err | 0.6 deg | ff -40 C, VIN 1.2 V | 10 deg |
 | pm_heavy_err | 1.2 deg | ss 85 C, VIN 1.2 V | 10 deg |
-| pm_sweep_err (own) | 1.6 deg | ff 27 C, VIN 1.8 V | 10 deg |
-| ringing (own) | 0.191 | ss 85 C, VIN 1.2 V, 143 uA | 0.233 |
+| pm_sweep_err | 1.6 deg | ff 27 C, VIN 1.8 V | 10 deg |
+| ringing | 0.191 | ss 85 C, VIN 1.2 V, 143 uA | 0.233 |
 | iq | 8.24 uA | ff 85 C, VIN 1.8 V | 10 uA |
-| dropout | 151 mV | ss 85 C | 200 mV |
+| dropout | 152 mV | ss 85 C | 200 mV |
 | undershoot | 18.3 mV | ss 85 C, VIN 1.2 V | 50 mV |
 | line_reg | 4.83 mV/V | ss -40 C, 5 mA | 5 mV/V |
 | noload_vout (stretch) | 0.58 % | ff 85 C, VIN 1.8 V | 3 % |
 | accuracy (stretch) | 2.56 % | tt, sample 24 of 40 | 2 %, missed by 3 samples |
-| pm_gate (own, stretch) | 37.9 deg | ss 27 C, VIN 1.5 V, 5 mA | 45 deg, missed in 19 of 27 runs |
+| pm_gate (own, stretch) | 37.9 deg | ss 27 C, VIN 1.5 V, 5 mA | 45 deg, missed in 20 of 27 runs |
 
 Line regulation is met by 3 %. The least PM over the sweep lies at 92 uA, inside the load range, as the
 model predicts. The ringing is least damped at the loads of some hundred uA, where the model puts the
 least-damped pair too, and at 5 mA it is at most 0.15. The probe in the pass gate lead reads 45 deg or
 more up to about 2 mA and 37.9 to 50.3 deg at 5 mA, so the loop through Cc keeps less margin than the
 main loop. Of the planted faults, pass_half_width is caught by dropout (254.8 mV). cc2_tenth raises the
-phase margin, as the model predicts, so it stays a listed miss. A scratch run with the fault shows that
-the ringing row would see it: 0.24 to 0.31 at 5 mA and 1.60 at ss 85 C, VIN 1.2 V.
+phase margin, as the model predicts, so it stays a listed miss. With the fault's patch applied to a copy of
+commit b2cfb98, `signoff sim signoff/ldo.toml ringing --schematic` reads over 0.233 at 10 of the 27
+points, and 1.60 at ss 85 C, VIN 1.2 V and 5 mA, so the ringing row would see it.
 
 ## Crossings outside the specification's corners
 
@@ -241,17 +290,21 @@ ceq_pole_err misses by 26 to 28 %, because the row compares the half-value frequ
 with fp itself, and the two part when Cx + Cb is many times Cc2.
 
 The probe at VSNS does not see the loop through Cc, so the ringing row was added with the load sweep.
-Each attempt below was sized by the model and run through the loop_sweep and ringing testbenches on the
-schematic on 2026-12-23 (`signoff sim`, working tree).
+The first two attempts below are the committed sizing with the Cc and Cb plates changed as shown, run
+through the loop_sweep and ringing testbenches of commit b2cfb98 at tt and its nine temperature and VIN
+points (`signoff sim signoff/ldo.toml ringing loop_sweep --schematic --corner tt`), with the loads of
+least damping of the committed sizing. The third is the committed sizing in the `.ci/run` of the same
+commit, at all 27 points. The model's least zeta is the least of `arimul predict` over the 27 points.
 
-| attempt | sizes that moved | ringing, worst | probe in the pass gate lead | least PM over the sweep |
-|---|---|---|---|---|
-| Cb 3.25 pF | as above | 0.42 to 0.44 at 5 mA (a 2 % step, design review case R5-1) | 31 to 35 deg at 5 mA | not run |
-| Cb 6.5 pF | Cb 8 plates, Cc 30 plates | 0.250 to 0.268 at 847 uA (tt -40 and 27 C) | 39.4 to 41.6 deg at 5 mA (tt) | 69.6 deg (tt) |
-| Cb 13 pF | Cb 16 plates, Cc 35 plates | 0.191 (ss 85 C, VIN 1.2 V, 143 uA) | 37.9 to 50.3 deg at 5 mA | 67.2 deg |
+| attempt | sizes that moved | ringing, worst | probe in the pass gate lead | least PM over the sweep | model's least zeta |
+|---|---|---|---|---|---|
+| Cb 3.25 pF | Cb 4 plates, Cc 30 plates (the sizing of commit 028e2bc) | 0.427 to 0.449 at 5 mA (tt) | 28.9 to 31.0 deg (tt) | 71.5 deg (tt) | 0.282 |
+| Cb 6.5 pF | Cb 8 plates, Cc 30 plates | 0.235 to 0.261 at 349 uA (tt) | 38.9 to 40.7 deg (tt) | 69.2 deg (tt) | 0.394 |
+| Cb 13 pF | Cb 16 plates, Cc 35 plates | 0.191 (ss 85 C, VIN 1.2 V, 143 uA) | 37.9 to 50.3 deg | 67.2 deg | 0.475 |
 
 The third is the committed sizing. Its ringing row is met at every corner. The probe in the pass gate
 lead still reads under 45 deg above about 2 mA, where the ringing at VOUT is at most 0.15, so that
 stretch row stands unmet. The model puts the damping highest near 16 plates of Cb, because a larger Cb
-pulls the multiplier's pole under the pair and lets a slower pair form at 5 mA (with 30 plates of Cc,
-zeta 0.48 at 16 plates of Cb, 0.43 at 20 and 0.36 at 32).
+pulls the multiplier's pole under the pair and lets a slower pair form at 5 mA. With 30 plates of Cc its
+least zeta is 0.48 at 16 plates of Cb, 0.43 at 20 and 0.36 at 32 (`arimul predict` over the 27 points,
+commit b2cfb98).

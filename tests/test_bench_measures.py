@@ -131,8 +131,8 @@ def test_line_regulation_is_the_worse_end_point_slope(tmp_path, spec, light_slop
     print(f"slopes {light_slope * 1e3:g} and {heavy_slope * 1e3:g} mV/V: line {v['line_light_mv_v']:.4f} and "
           f"{v['line_heavy_mv_v']:.4f} mV/V, worse {v['line_reg_mv_v']:.4f} mV/V")
 
-    # Hold each end-point slope to 0.01 mV/V. Newton stops about 2 uV short on the bow at every point after
-    # the first, and the bow's own peak would add over 1 mV/V to a max-less-min figure.
+    # Hold each end-point slope to 0.01 mV/V, well under the 1 mV/V that the bow's own peak would add to a
+    # max-less-min figure
     assert v["line_light_mv_v"] == pytest.approx(abs(light_slope) * 1e3, abs=0.01)
     assert v["line_heavy_mv_v"] == pytest.approx(abs(heavy_slope) * 1e3, abs=0.01)
     assert v["line_reg_mv_v"] == pytest.approx(4.0, abs=0.01)

@@ -26,8 +26,8 @@ OUTPUTS = (
     ("ringing.sp.j2", "benches/ringing.sp", "*"),
 )
 
-# Sweeps and windows of the testbenches (SI units). Each step is the coarsest that moves its figure by under a
-# tenth of its margin against half the step.
+# Sweeps and windows of the testbenches (SI units). Halving a step moves its figure by under a tenth of its
+# margin.
 BENCHES = {
     "dropout.sp.j2": {"start_v": 1.0, "step_v": 0.01, "drop_fraction": 0.01},
     "line.sp.j2": {"step_v": 0.05},

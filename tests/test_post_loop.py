@@ -226,7 +226,6 @@ def test_loop_sweep_takes_the_least_at_each_probe(sweep_dir, sweep_points, capsy
     assert out["pm_min_err_deg"] == pytest.approx(abs(predicted - out["pm_min_deg"]), abs=1e-3)
 
 
-
 def resonant(pm_deg):
     """The three-pole ratio with a resonant peak of 10 at three times the crossing, which lifts it over
     unity again, so that it crosses unity three times."""
@@ -248,6 +247,7 @@ def test_loop_sweep_takes_the_most_crossings(sweep_dir, sweep_points, run_dir, c
     assert expected == 3
     assert out[f"crossings_s{tag}"] == 3
     assert out["crossings_max"] == 3 and out["crossings_gate_max"] == 1
+
 
 def test_loop_sweep_names_the_gate_figures(sweep_dir, sweep_points, capsys):
     count = len(sweep_points)

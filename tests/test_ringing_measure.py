@@ -119,7 +119,6 @@ def test_wiggles_at_the_settled_value_read_zero():
     assert m.ratio == 0
 
 
-
 def drifting(zeta, drift):
     """A load response whose settled value drifts by drift times the step over the window."""
     t, v = second_order(zeta, "load")
@@ -179,7 +178,6 @@ def test_monotone_response_is_held_to_its_travel(wiggle):
           "first half period")
 
 
-
 @pytest.mark.parametrize("scale, counted", [(1.05, True), (0.95, False)], ids=["above", "below"])
 def test_excursion_floor_of_the_travel(scale, counted):
     # Drop by the shift plus the excursion, swing back half the excursion past the new level, then hold it
@@ -192,6 +190,7 @@ def test_excursion_floor_of_the_travel(scale, counted):
     print(f"excursion {excursion * 1e6:.2f} uV past a shift of {shift * 1e3:g} mV, {scale} of the floor of the "
           f"travel: ratio {m.ratio:.3f}")
     assert m.ratio == (pytest.approx(0.5, rel=1e-3) if counted else 0)
+
 
 @pytest.mark.parametrize("scale, flat", [(1.05, False), (0.95, True)], ids=["above", "below"])
 def test_resolution_just_above_and_below(scale, flat):
@@ -216,6 +215,7 @@ def test_start_tolerance_just_inside_and_past(scale, late):
             ringing.ringing_ratio(t, v)
     else:
         assert ringing.ringing_ratio(t, v).ratio == pytest.approx(overshoot(0.42), rel=1e-3)
+
 
 def test_refusals():
     t, v = second_order(0.42, "load")

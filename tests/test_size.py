@@ -661,7 +661,6 @@ def test_sweep_figures_take_the_least_damping(pair, order):
     assert figures["f_pair_hz"] == damping[least][1]
 
 
-
 @pytest.mark.parametrize("counts", [(1, 3), (3, 1)], ids=["heavier most", "lighter most"])
 def test_sweep_figures_take_the_most_crossings(monkeypatch, counts):
     loads = (10e-6, 5e-3)
@@ -671,6 +670,7 @@ def test_sweep_figures_take_the_most_crossings(monkeypatch, counts):
     monkeypatch.setattr(size, "loop_margins", lambda lp, f: margins[id(lp)])
     print(f"sweep_figures(): {counts[0]} and {counts[1]} unity crossings at 10 uA and 5 mA")
     assert size.sweep_figures(points, COARSE)["crossings_max"] == 3
+
 
 def test_sweep_figures_refuse_an_empty_sweep():
     print("sweep_figures() of no load is refused")

@@ -178,8 +178,8 @@ load-step and ringing decks stop when the LDO leaves regulation anywhere in the 
 
 ### Resolution
 
-Each testbench runs at the coarsest step that moves its figure by less than a tenth of its margin against a
-run at half the step. The figures at the step come from `signoff run signoff/ldo.toml` on commit b2cfb98,
+Each step below moves its figure by less than a tenth of its margin against a run at half the step. No
+coarser step was tried. The figures at the step come from `signoff run signoff/ldo.toml` on commit b2cfb98,
 and those at half the step from `signoff sim signoff/ldo.toml BENCH --schematic` at the same point, on a
 copy of that commit with the step halved in `arimul/render.py`.
 

@@ -56,7 +56,7 @@ class LoopParameters:
     Named extensions, each of which the paper's model leaves out:
     - beta, the divider ratio, because the loop is broken at VSNS;
     - cc2, gm4 and cx, the capacitor multiplier at n1 (eq. (2) with Cx);
-    - cb, a capacitor from the sense node nb to VIN, which lowers the multiplier's pole near the pair of
+    - cb, a capacitor from the sense node nb to VSS, which lowers the multiplier's pole near the pair of
       eq. (10), where the real part of Ceq damps it;
     - cn2, the gate capacitance at M3's node n2;
     - split_input: the two input devices drive the diode nodes nb and n2, which are also the multipliers'

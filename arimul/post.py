@@ -13,6 +13,7 @@ from . import circuit, model, predict, render, size
 from . import ringing as ringingmod
 from . import sizing as sizingmod
 from . import spec as specmod
+from . import startup as startupmod
 from .errors import InputError
 from .spice import SimulationError, parse_prints, read_wrdata
 
@@ -243,6 +244,59 @@ def ringing(args):
         print(f"{name} = {value:.6g}")
 
 
+def startup(args):
+    """Measure VOUT's overshoot and settling, the input current and VIN's sag after every tag's start-up event
+    from the waveforms in $SIGNOFF_DIR and the settled values in its run.log, and print each tag's figures and
+    the greatest as `name = value`."""
+    # Read the settled values
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    bench = render.BENCHES["startup.sp.j2"]
+    log = run_dir / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as e:
+        raise SimulationError(f"{log}: cannot be read: {e.strerror}") from None
+    settled = parse_prints(text, [f"settled_{tag}_v" for tag in startupmod.TAGS], source=str(log))
+
+    span = (bench["event_s"], bench["window_s"])
+    figures = {}
+    currents = []
+    sags = {}
+    unsettled = []
+    for tag, name in startupmod.files().items():
+        # Measure one tag
+        path = run_dir / name
+        t, vout, vin, iin = startupmod.read_waveforms(path)
+        try:
+            currents.append(startupmod.peak_current_a(t, iin, *span))
+            sags[tag] = startupmod.sag_v(t, vin, *span)
+            r = startupmod.response(t, vout, settled[f"settled_{tag}_v"], *span)
+        except ValueError as e:
+            unsettled.append(f"{path}: {e}")
+            continue
+
+        # Keep its figures
+        figures[f"overshoot_{tag}_mv"] = r.overshoot_v * 1e3
+        figures[f"settle_{tag}_us"] = r.settle_s * 1e6
+
+    # Print every tag that settled, so that a failed run still shows the others in its log
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if unsettled:
+        raise SimulationError("; ".join(unsettled))
+
+    # Take the greatest over the tags
+    greatest = {
+        "overshoot_mv": max(figures[f"overshoot_{tag}_mv"] for tag in startupmod.TAGS),
+        "settle_us": max(figures[f"settle_{tag}_us"] for tag in startupmod.TAGS),
+        "iin_peak_ma": max(currents) * 1e3,
+        "vin_sag_mv": sags["store_light"] * 1e3,
+        "vin_sag_heavy_mv": sags["store_heavy"] * 1e3,
+    }
+    for name, value in greatest.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m arimul.post", description=__doc__)
     sub = p.add_subparsers(dest="bench", required=True)
@@ -265,6 +319,9 @@ def main(argv=None):
     rg.add_argument("--spec", default="specs/ldo.yaml")
     rg.add_argument("--sizing", default="designs/ldo.sizing.yaml")
     rg.set_defaults(func=ringing)
+    su = sub.add_parser("startup", help="the output's overshoot and settling after every start-up event, greatest "
+                                        "of every tag, with the input current and VIN's sag")
+    su.set_defaults(func=startup)
     args = p.parse_args(argv)
     try:
         args.func(args)

@@ -24,6 +24,7 @@ OUTPUTS = (
     ("load_step.sp.j2", "benches/load_step.sp", "*"),
     ("loop_sweep.sp.j2", "benches/loop_sweep.sp", "*"),
     ("ringing.sp.j2", "benches/ringing.sp", "*"),
+    ("startup.sp.j2", "benches/startup.sp", "*"),
 )
 
 # Sweeps and windows of the testbenches (SI units). Halving a step moves its figure by under a tenth of its
@@ -37,6 +38,9 @@ BENCHES = {
     "loop_sweep.sp.j2": {"ac": "dec 20 0.1 100meg"},
     # The window lets the light load settle, since the last sample is the settled value
     "ringing.sp.j2": {"step_fraction": 0.1, "edge_s": 1e-6, "step_s": 200e-9, "stop_s": 600e-6},
+    # The store is the start-up block's capacitor and harvester current
+    "startup.sp.j2": {"event_s": 20e-6, "window_s": 1e-3, "store_open_s": 5e-6, "ramp_s": 100e-6, "step_s": 1e-6,
+                      "store_f": 10e-6, "feed_a": 20e-6},
 }
 
 

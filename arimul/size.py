@@ -39,6 +39,12 @@ DIVIDER_SEGMENTS = (4, 6)           # Rf1 : Rf2 = 0.4 : 0.6
 N1_HEADROOM = 0.1
 # Off current at most this share of the divider current
 OFF_SHARE = 0.5
+# Soft start: the timing resistor from EN (segments of 100 um) and the timing capacitor in Cc's units, one half
+# to VSS and one half to VIN, so that a fast VIN rise moves the timing node by half its step only
+SOFT_SEGMENTS = 27
+SOFT_CAP_UNITS = 6
+# The injector's source resistor makes its current, and so VOUT, follow vc linearly
+SOFT_DEGENERATION_L = 16e-6
 
 
 @dataclass(frozen=True)
@@ -104,6 +110,12 @@ def document(spec, choice, ibias):
         "MEN5": transistor(PFET, 0.5e-6, 1),
         "MEI1": transistor(PFET, 0.5e-6, 1),
         "MEI2": transistor(NFET, 0.5e-6, 1),
+        "Rs": {"model": POLY, "w": FILTER_W, "l": 100e-6, "segments": SOFT_SEGMENTS},
+        "Cs": {"model": MIM, "w": CC_UNIT, "l": CC_UNIT, "m": SOFT_CAP_UNITS},
+        "Csv": {"model": MIM, "w": CC_UNIT, "l": CC_UNIT, "m": SOFT_CAP_UNITS},
+        "MSW": transistor(PFET, 0.5e-6, 1),
+        "Rd": {"model": POLY, "w": FILTER_W, "l": SOFT_DEGENERATION_L, "segments": 1},
+        "MSI": transistor(PFET, 1e-6, 2),
     }
     return {"block": spec["block"], "kit": spec["kit"], "kx": kx,
             "bias": {"ibias_a": ibias, "i_m4_a": ibias}, "devices": devices}

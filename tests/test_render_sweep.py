@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from arimul import render, ringing, size
+from arimul import render, ringing, size, startup
 from arimul import spec as specmod
 from arimul.errors import InputError
 from conftest import ROOT
@@ -100,3 +100,27 @@ def test_ringing_limit_is_that_of_45_degrees():
     assert row["max"] <= limit
     assert row["max"] == pytest.approx(limit, abs=0.001)
     assert "min" not in row
+
+
+def test_startup_deck_sets_every_node_of_the_cell(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("render_all(): benches/startup.sp gives every net inside ldo a nodeset for each of its LDOs")
+    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
+    head, devices = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
+
+    # Collect the inner nets: device terminals before the model name, less the ports
+    ports = {p.lower() for p in head[2:]}
+    nets = set()
+    for line in devices:
+        fields = line.split()
+        terminals = fields[1:next(i for i, f in enumerate(fields) if f.startswith("sky130_fd_pr__"))]
+        nets.update(t.lower() for t in terminals)
+    nets -= ports
+    print(f"  {len(nets)} inner nets")
+
+    # Check each LDO of the deck
+    deck = (tmp_path / "benches/startup.sp").read_text()
+    nodesets = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    missing = sorted(f"x{tag}.{net}" for tag in startup.TAGS for net in nets
+                     if f"v(x{tag}.{net})=" not in nodesets)
+    assert not missing, f"no nodeset for {missing[:5]}"

@@ -42,8 +42,9 @@ X{{ name }}_{{ i }} {{ first if loop.first else prefix ~ (i - 1) }} {{ last if l
 {{ mim("Cc", "n2", "VOUT") }}
 {{ mim("Cc2", "nb", "n1") }}
 
-* Sense node capacitor: it lowers the multiplier's pole to damp the output pair
-{{ mim("Cb", "nb", "VIN") }}
+* Sense node capacitor: it lowers the multiplier's pole to damp the output pair. Returned to VIN it would
+* carry nb up with a VIN ramp and leave the pass device on.
+{{ mim("Cb", "nb", "VSS") }}
 
 * Native follower from n1 to the pass gate
 {{ fet("M10", "VIN", "n1", "ng", "VSS") }}
@@ -78,5 +79,14 @@ Igate 0 pg dc 0 ac 0
 {{ fet("MEN3", "nf", "ENB", "VSS", "VSS") }}
 {{ fet("MEN4", "n1", "EN", "VIN", "VIN") }}
 {{ fet("MEN5", "ng", "EN", "VIN", "VIN") }}
+
+* Soft start: current into FB holds VOUT down while vc charges from EN, so the loop regulates throughout. EN
+* low discharges vc through Rs, so a short EN low restarts only part of the ramp.
+{{ chain("Rs", "EN", "vc", "nv") }}
+{{ mim("Cs", "vc", "VSS") }}
+{{ mim("Csv", "vc", "VIN") }}
+{{ fet("MSW", "ni", "ENB", "VIN", "VIN") }}
+{{ chain("Rd", "ni", "nj", "nw") }}
+{{ fet("MSI", "FB", "vc", "nj", "VIN") }}
 .ends {{ 'ldo_gate' if gate_probe else 'ldo' }}
 {%- endmacro %}

@@ -22,7 +22,7 @@ Vref vref 0 {{ spec.reference.v|sci }}
    therefore a Newton solve from nodesets at a known solution. seed() finds the LDOs unloaded, where stepping
    is safe, ramps the loads up in a transient and keeps the result. sweep() moves a source one point at a
    time the same way. A failed solve stops the run. #}
-{% set start_nodes = ["tail", "ng", "n2", "nb", "n3", "n1", "n5", "n6", "nd", "nf", "ns", "fb"] %}
+{% set start_nodes = ["tail", "ng", "n2", "nb", "n3", "n1", "n5", "n6", "nd", "nf", "ns", "fb", "vc"] %}
 {% set regulation_v = 0.05 %}
 {# The filter's res_xhigh_po chain has false solutions too, so every start node must also lie in this range #}
 {% set node_range_v = (-0.1, 2.0) %}
@@ -129,7 +129,7 @@ setplot $sweep_plot
 {# Stop with an error unless FB of every loaded LDO is within regulation_v of VREF and every start node in
    node_range_v, at every point or at points first to last. An LDO at no load may float above regulation
    on the pass device's off current. #}
-{% macro check(tags, first=none, last=none, unloaded=[]) %}
+{% macro check(tags, first=none, last=none, unloaded=[], limits=node_range_v) %}
 {% macro span(vector) %}{{ "[%s,%s]"|format(first, last if last is not none else "length(" ~ vector ~ ") - 1") if first is not none }}{% endmacro %}
 * Stop unless every LDO regulates
 {% set regulated = tags|reject("in", unloaded)|list %}
@@ -149,7 +149,7 @@ foreach tag {{ tags|join(" ") }}
 {% if first is not none %}
     let level = level{{ span("level") }}
 {% endif %}
-    if vecmin(level) < {{ node_range_v[0] }} or vecmax(level) > {{ node_range_v[1] }}
+    if vecmin(level) < {{ limits[0] }} or vecmax(level) > {{ limits[1] }}
       echo "Error: LDO $tag has node {$node} out of range"
       quit 1
     end

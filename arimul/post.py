@@ -279,10 +279,12 @@ def startup(args):
         figures[f"overshoot_{tag}_mv"] = r.overshoot_v * 1e3
         figures[f"settle_{tag}_us"] = r.settle_s * 1e6
 
-    # Print every tag that settled, so that a failed run still shows the others in its log
+    # Print every tag that settled, so that a failed run still shows the others in its log, with the
+    # reason last, where signoff quotes it
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if unsettled:
+        sys.stdout.flush()
         raise SimulationError("; ".join(unsettled))
 
     # Take the greatest over the tags

@@ -43,7 +43,8 @@ OFF_SHARE = 0.5
 # to VSS and one half to VIN, so that a fast VIN rise moves the timing node by half its step only
 SOFT_SEGMENTS = 27
 SOFT_CAP_UNITS = 6
-# The injector's source resistor makes its current, and so VOUT, follow vc linearly
+# The injector's source resistor limits its current at VIN max and makes it, and so VOUT, follow vc more nearly
+# linearly
 SOFT_DEGENERATION_L = 16e-6
 
 

@@ -419,9 +419,10 @@ names its row in ``signoff/pending``.
        by 5.6 dB at 10 kHz and 12 dB at 100 kHz. The change is made with the soft start, and the loop rows and
        their predictions are run again after it.
      - Rows startup_overshoot and startup_settle, VIN ramp case, at every corner, temperature and VIN.
-     - Open. The figures are the reviewer's scratch runs on the committed netlist. The start-up testbench is
-       not built yet (``ldo:spec:startup_overshoot*``, ``ldo:spec:startup_settle*``,
-       ``arimul:bench:startup``).
+     - Fixed. Cb returns to VSS. With the soft start, the VIN ramp meets both rows at every point (at most
+       0 mV over the settled value and 352 us, ss 85 C, VIN 1.8 V, 10 uA; ``signoff run signoff/ldo.toml`` on
+       commit 5d96446). Returned to VIN with the soft start, the ramp overshot by up to 671 mV (ss -40 C,
+       VIN 1.8 V, 5 mA, scratch run). The phase margin rows moved by under 0.03 deg.
    * - R7-2
      - An EN step overshoots from the real EN-low state with either plate of Cb. With EN low long enough, nb
        sits at 1.51 V (ss -40 C, VIN 1.8 V) and M8 is off at the release. VOUT reaches 1.436 V at 10 uA and
@@ -431,8 +432,11 @@ names its row in ``signoff/pending``.
      - A soft start that EN low resets (a reference ramp, a pass current limit, or nb held while EN is low).
        Every EN case starts from an operating point with EN low.
      - Rows startup_overshoot and startup_settle, EN cases.
-     - Open. The figures are the reviewer's scratch runs (``ldo:spec:startup_overshoot*``,
-       ``ldo:spec:startup_settle*``).
+     - Fixed on the schematic. The soft start injects current into FB, so the loop regulates from the
+       release and nb sits at its operating level. Both EN cases start from an operating point with EN low.
+       The EN step at VIN ideal gives 0 mV and at most 474 us (ss 85 C, VIN 1.8 V, 10 uA) at every point
+       (``signoff run signoff/ldo.toml`` on commit 5d96446). A reference ramp on M1's gate left 1.48 V
+       (attempts in ``doc/ldo.md``).
    * - R7-3
      - In the tile the release sags VIN, and the better plate for Cb reverses. With 10 uF of storage at
        1.45 V fed through 50 kohm (tt 27 C, 10 uA), VIN dips to 1.317 V, and VOUT reaches 1.164 V with Cb
@@ -443,7 +447,10 @@ names its row in ``signoff/pending``.
        sag. The cold-start block's hysteresis row counts the sag that the soft start leaves.
      - The start-up testbench's storage case (``vin_sag_mv``), and the cold-start block's hysteresis and
        hand-over rows.
-     - Open (``ldo:spec:startup_overshoot*``, ``startup:*``).
+     - Met for the LDO. The store event at 10 uA gives at most 0.002 mV and 460 us at every point with Cb to
+       VSS, and the sag is 98 to 101 mV at VIN 1.8 V (84 mV at ff 85 C, where VOUT already sits at 0.16 V),
+       so the start-up block's hysteresis must exceed 151 mV, the sag plus 50 mV (R8-5). The store event
+       at 5 mA empties the store at VIN 1.2 and 1.4 V (R8-6). The block itself is open (``startup:*``).
    * - R7-4
      - A light-load overshoot cannot settle within 500 us. At ff -40 C with a VIN ramp at 10 uA and Cb to
        VSS, a 21 mV peak passes the overshoot row, but only the load and the divider discharge 1 uF (about
@@ -451,7 +458,10 @@ names its row in ``signoff/pending``.
      - high
      - At 10 uA VOUT must come up from below. Every event runs at all 27 points.
      - Row startup_settle.
-     - Open (``ldo:spec:startup_settle*``).
+     - Met at every point on the schematic: at 10 uA VOUT comes up from below, overshooting by at most
+       0.002 mV (store event, ss -40 C, VIN 1.8 V), and settles within 474 us (``signoff run
+       signoff/ldo.toml`` on commit 5d96446). Crossings of R and C with the process are listed
+       (``arimul:crossings:startup_hot``, ``arimul:crossings:startup_cold``, R8-1, R8-2).
    * - R7-5
      - Taking VOUT at the end of the window as the settled value hides a slow overshoot. The ramp with Cb to
        VIN reads 40 mV against a true 610 mV, and the tile case 43 mV against 164 mV.
@@ -464,7 +474,9 @@ names its row in ``signoff/pending``.
      - The start-up measure's tests on an RC of known slow decay. For the ringing measure
        ``tests/test_ringing_measure.py::test_unsettled_window_is_refused`` (zeta 0.3 with a drift of 20 %
        of the step, and zeta 0.42 with a rising tail) and ``::test_settling_just_inside_and_past``.
-     - The ringing measure's tests pass. The start-up measure is open (``ldo:spec:startup_settle*``).
+     - The ringing and start-up measures' tests pass (``tests/test_startup_measure.py``: an RC of 99 us in
+       ngspice decaying from above, rising from below and dipping below the band, each settling time within
+       20 ns of tau ln(excess / band); a window ending 0.1 % outside the band fails the run).
    * - R7-6
      - The budget left out the start-up rows. One 3 ms deck with two LDOs takes 12 s on one core, and the
        rows are about 27 decks before extraction, on top of 5,164 s of CPU (43 minutes on 2 cores) before the
@@ -473,7 +485,98 @@ names its row in ``signoff/pending``.
      - One deck holds every event and both loads. An extracted corner is timed before the rows are written,
        and CI's time on 2 cores is printed with each issue that adds runs.
      - The stage times of ``.ci/run`` under ``taskset -c 0,1``.
-     - On two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit b2cfb98) CI took 1,022 s: lut
-       107 s, size 232 s, pytest 129 s and signoff-ldo 534 s, against 2,874 s before. The tests no longer
-       size again, and each testbench runs at the step its figure needs. The start-up deck is not built
-       yet, so it is not timed (``ldo:spec:startup_settle*``).
+     - On two cores (``taskset -c 0,1 .ci/run`` on a clean clone of commit b2cfb98) CI took 1,022 s, and on
+       commit 5d96446, with the start-up testbench, 1,784 s (size 230 s, pytest 154 s, signoff-ldo 1,278 s).
+       One start-up run of six LDOs took 21 s on one core before the rows were written, and the 27 runs
+       425 s of CPU. The soft start's resistor chain made the decks with many LDOs heavier (loop_sweep 1,027 s
+       of CPU against 520 s). No extracted corner is timed yet, because the LDO is not drawn.
+   * - R8-1
+     - The injector ramps VOUT too fast where it is cold and the R and C corner is not paired with the
+       transistor corner. It runs in subthreshold, so VOUT makes its whole ramp while vc moves about 0.2 V. In
+       the reviewer's scratch runs, at ss -40 C, VIN 1.2 V with R and C nominal the store event at 10 uA
+       overshot by 26 mV and was still 14 mV high at 1 ms; with R and C low the EN step overshot by 43 mV (10
+       uA) and 35 mV (5 mA), with a 10 to 90 % rise of 48 us; at sf -40 C, VIN 1.2 V, 26 to 34 mV.
+     - high
+     - A source resistor Rd (118 kohm) on the injector, a wider and shorter injector (W 4 L 1 um), and the
+       same 19.9 Mohm chain. Three other injectors were tried and each missed a locked point (attempts in
+       ``doc/ldo.md``).
+     - ``signoff run signoff/ldo.toml`` (startup) at every locked point, and a copy of
+       ``signoff/crossings/ldo.toml`` with the startup bench and rows only, outside CI.
+     - Met at every locked point (at most 0.002 mV at 10 uA). At sf -40 C, VIN 1.2 V, 10 uA the EN step
+       still overshoots by 19 mV and settles in 830 us with R and C low, and ends 18 mV high with R and C
+       high (``arimul:crossings:startup_cold``). ss with R and C low reaches 11 mV and settles in 176 us.
+   * - R8-2
+     - The injector's tail is too long where it is hot. In the reviewer's scratch runs, at ff 85 C, VIN 1.8 V
+       with R and C high the EN step settled in 562 us, the store event in 542 us.
+     - high
+     - None beyond R8-1. A faster timing constant broke the cold points (Rs of 22 segments left the store
+       event at ss -40 C, VIN 1.8 V 54 mV high), so the locked worst keeps 26 us of margin.
+     - As R8-1.
+     - Met at every locked point, at most 474 us (ss 85 C, VIN 1.8 V). At ff and fs, 85 C, off the locked
+       pairing, the EN step takes 537 to 825 us, and at fs 85 C, VIN 1.8 V VOUT is outside the band after
+       1 ms (``arimul:crossings:startup_hot``).
+   * - R8-3
+     - A 0.5 us EN low restarts the whole ramp, because the reset switch discharges vc at once. In the
+       reviewer's scratch runs VOUT fell to 0.68 V (ss -40 C, VIN 1.2 V) and 0.50 V (ff 85 C, VIN 1.8 V) at 5
+       mA and recovered in 170 to 300 us.
+     - medium
+     - The reset switch is gone. EN low discharges vc through Rs (about 240 us), so a short EN low restarts
+       only a part of the ramp, while a long one, as before any start, resets it fully.
+     - Scratch decks on the netlist of commit 5d96446 that start the LDO and pulse EN low for 0.5 and 50 us at
+       780 us after the release, at ss -40 C, VIN 1.2 V, ff 85 C and tt -40 C, VIN 1.8 V.
+     - A 0.5 us pulse dips VOUT by 21 to 44 mV at 5 mA (under 4 mV at 10 uA). A 50 us pulse lets 5 mA
+       discharge 1 uF by about 240 mV, and the restart peaks 53 mV above the settled VOUT (tt -40 C, VIN 1.8
+       V). No row covers EN pulses.
+   * - R8-4
+     - A false operating point. In the reviewer's scratch runs, a plain op of the soft-started cell at ss -40
+       C, VIN 1.2 and 1.4 V, 10 uA found VOUT at -262 V and FB at -292 V, which a PSRR deck read as -92 dB.
+       The committed netlist had none at the same 45 points.
+     - high
+     - Every deck already stops when a node leaves -0.1 to 2.0 V. The start-up deck sets a nodeset for every
+       net of every LDO at its EN-low value, solves the settled point by gmin stepping from the window's last
+       state, steps the sources should that land outside the range, and stops otherwise.
+     - ``tests/test_render_sweep.py::test_startup_deck_sets_every_node_of_the_cell`` (fails when a net of the
+       cell has no nodeset), and the range checks of every deck.
+     - No false solution in the 27 start-up runs of commit 5d96446. Two of 27 landed in one before every net
+       had a nodeset (nd at ff -40 C and tt 27 C, VIN 1.8 V), and the run stopped.
+   * - R8-5
+     - In the reviewer's scratch runs the store sags by 100 to 104 mV at the release at 10 uA, so the start-up
+       block needs 151 to 154 mV of hysteresis against its locked minimum of 150 mV.
+     - medium
+     - None in the LDO: CL VOUT / Cstore sets the sag. The start-up block is sized for 160 mV or more.
+     - The start-up testbench prints ``vin_sag_mv`` (store event, 10 uA).
+     - 98 to 101 mV at VIN 1.8 V (84 mV at ff 85 C) in ``signoff run signoff/ldo.toml`` on commit 5d96446. The
+       block is open (``startup:*``).
+   * - R8-6
+     - In the reviewer's scratch runs the store event at 5 mA loses 342 to 543 mV in the window, and VOUT lies
+       180 mV or more above a settled value taken at the final VIN, for any LDO.
+     - high
+     - None possible in the LDO: 5 mA for 1 ms takes 0.5 V from 10 uF, beside the 0.1 V that charging 1 uF
+       takes. The run fails at VIN 1.2 and 1.4 V, as the testbench must when VOUT ends outside the band.
+     - The start-up testbench at every point.
+     - Unmet at VIN 1.2 and 1.4 V (18 points), listed in ``ldo:spec:startup_overshoot*`` and
+       ``ldo:spec:startup_settle*`` with this reason. At VIN 1.8 V it meets both rows (0.2 mV, 427 us).
+   * - R8-7
+     - The res_xhigh_po chain showed the same resistance at -40 and 85 C in ngspice, although the model card
+       carries a tc1 of about -2.5e-3/K.
+     - low
+     - None in the design. If silicon follows the tc1, Rs is lower when hot and higher when cold, which
+       shortens the hot tail (R8-2) and slows the cold ramp (R8-1), so the simulated cases are the harder
+       ones.
+     - The reviewer's scratch runs of one segment at -40 and 85 C.
+     - Open, not traced into the kit's model.
+   * - R8-8
+     - Area. The soft start adds about 5,400 um2 of MiM and 4,000 to 5,000 um2 for 20 Mohm, on top of about
+       24,000 um2 of MiM already in the LDO, against the 40,000 um2 of the area row.
+     - medium
+     - Not changed yet. A nA current mirrored from IBIAS into a MOS capacitor would be smaller. The MiM can
+       also lie over the resistor chain and the transistors.
+     - The area row, once the LDO is drawn.
+     - Open (``ldo:spec:area*``).
+   * - R8-9
+     - The scratch netlist's MSW line carried two W and L pairs. ngspice takes the last, while LVS may read
+       the first.
+     - low
+     - The template writes each device from the sizing, one pair a line.
+     - ``tests/test_render_sweep.py::test_every_device_line_has_one_size``.
+     - Fixed: ``XMSW ni ENB VIN VIN sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=1``.

@@ -124,3 +124,13 @@ def test_startup_deck_sets_every_node_of_the_cell(tmp_path, monkeypatch):
     missing = sorted(f"x{tag}.{net}" for tag in startup.TAGS for net in nets
                      if f"v(x{tag}.{net})=" not in nodesets)
     assert not missing, f"no nodeset for {missing[:5]}"
+
+
+def test_every_device_line_has_one_size(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("render_all(): every device line of ldo carries each size parameter once")
+    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
+    _, devices = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
+    for line in devices:
+        keys = [field.split("=")[0].upper() for field in line.split() if "=" in field]
+        assert len(keys) == len(set(keys)), line

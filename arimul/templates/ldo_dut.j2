@@ -34,9 +34,9 @@ Vref vref 0 {{ spec.reference.v|sci }}
 {%- endfor %}
 {%- endmacro %}
 {# Copy the node voltages of the current plot into the nodesets, at the index at if it has several points #}
-{% macro keep(tags, at="") %}
+{% macro keep(tags, at="", nodes=start_nodes) %}
 foreach tag {{ tags|join(" ") }}
-  foreach node {{ start_nodes|join(" ") }}
+  foreach node {{ nodes|join(" ") }}
     let start = v(x{$tag}.{$node}){{ at }}
     alterparam ns_{$tag}_{$node} = $&start
   end
@@ -51,11 +51,11 @@ optran 1 0 0 0 1e-6 0
 {# Set retry in the current transient plot when a node of an LDO ends out of range, the mark of a false
    solution. An LDO off regulation there may be real (a fast pass device floats VOUT up at light load), and
    check() judges it after the operating point. #}
-{% macro false_solution(tags) %}
+{% macro false_solution(tags, at="[length(time) - 1]") %}
 let retry = 0
 foreach tag {{ tags|join(" ") }}
   foreach node {{ start_nodes|join(" ") }}
-    let level = v(x{$tag}.{$node})[length(time) - 1]
+    let level = v(x{$tag}.{$node}){{ at }}
     if level < {{ node_range_v[0] }} or level > {{ node_range_v[1] }}
       let retry = 1
     end
@@ -127,7 +127,7 @@ end
 setplot $sweep_plot
 {%- endmacro %}
 {# Stop with an error unless FB of every loaded LDO is within regulation_v of VREF and every start node in
-   node_range_v, at every point or at points first to last. An LDO at no load may float above regulation
+   limits (node_range_v unless given), at every point or at points first to last. An LDO at no load may float above regulation
    on the pass device's off current. #}
 {% macro check(tags, first=none, last=none, unloaded=[], limits=node_range_v) %}
 {% macro span(vector) %}{{ "[%s,%s]"|format(first, last if last is not none else "length(" ~ vector ~ ") - 1") if first is not none }}{% endmacro %}

@@ -1,5 +1,5 @@
 * LDO start-up testbench
-{% from "ldo_dut.j2" import reference, check, start_nodes, node_range_v with context %}
+{% from "ldo_dut.j2" import reference, check, keep, false_solution, start_nodes with context %}
 {% set t = bench %}
 {% set loads = [("light", spec.load.min_a), ("heavy", spec.load.max_a)] %}
 {% set tags = ["en_light", "en_heavy", "store_light", "store_heavy", "ramp_light", "ramp_heavy"] %}
@@ -69,14 +69,7 @@ wrdata startup_{{ tag }}.txt v(vout_{{ tag }}) v(pin_{{ tag }}) i(vi_{{ tag }})
 {% for tag in tags %}
 let final_{{ tag }} = v(pin_{{ tag }})[length(time) - 1]
 {% endfor %}
-foreach tag {{ tags|join(" ") }}
-  foreach node {{ nodes|join(" ") }}
-    let start = v(x{$tag}.{$node})[length(time) - 1]
-    alterparam ns_{$tag}_{$node} = $&start
-  end
-  let start = v(vout_{$tag})[length(time) - 1]
-  alterparam ns_{$tag}_vout = $&start
-end
+{{ keep(tags, "[length(time) - 1]", nodes) }}
 reset
 {% for tag in tags %}
 {% if tag.startswith("en_") %}
@@ -93,15 +86,7 @@ alter @vin_{{ tag }}[pwl] = [ 0 $&final_{{ tag }} 1 $&final_{{ tag }} ]
 * false solution, step the sources instead.
 optran 0 1 0 0 1e-6 0
 op
-let retry = 0
-foreach tag {{ tags|join(" ") }}
-  foreach node {{ start_nodes|join(" ") }}
-    let level = v(x{$tag}.{$node})
-    if level < {{ node_range_v[0] }} or level > {{ node_range_v[1] }}
-      let retry = 1
-    end
-  end
-end
+{{ false_solution(tags, "") }}
 if retry
   optran 0 0 1 0 1e-6 0
   op

@@ -30,7 +30,7 @@ these targets:
 | `make lut` | makes the gm/ID tables in `build/lut/` (`arimul lut`, a process pool over every core, about 110 s on two) |
 | `make size` | sizes the LDO into `build/size/ldo.sizing.yaml` (`arimul size`, about 4 minutes on two cores) |
 | `make render` | renders afresh into `build/render/` |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the LDO's takes about 9 minutes on two cores) |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` (the LDO's takes about 21 minutes on two cores) |
 | `make views` | renews the committed sizing, netlists, testbenches and layout scripts from the fresh ones |
 | `make gds` | runs Magic on the layout scripts into `build/gds/` |
 | `make pytest` | runs the tests and prints each test's name and result |
@@ -49,9 +49,9 @@ these targets:
 |---|---|
 | `specs/ldo.yaml` | the specification, whose limits equal the locked `signoff/ldo.limits.toml` |
 | `designs/ldo.sizing.yaml` | device sizes and the model's predictions, written by `arimul size` |
-| `arimul/` | the package (`spec`, `lut`, `circuit`, `model` with the paper's equations, `size`, `sizing`, `kit`, `predict`, `post`, `render`) |
+| `arimul/` | the package (`spec`, `lut`, `circuit`, `model` with the paper's equations, `size`, `sizing`, `kit`, `predict`, `post`, `ringing`, `startup`, `render`) |
 | `arimul/templates/` | Jinja2 templates of the netlists, testbenches and Magic layout scripts |
-| `netlist/ldo.spice`, `benches/*.sp` | the LDO's netlist and its testbenches (loop, loop_sweep, ringing, dc, dropout, line, load_step) |
+| `netlist/ldo.spice`, `benches/*.sp` | the LDO's netlist and its testbenches (loop, loop_sweep, ringing, dc, dropout, line, load_step, startup) |
 | `netlist/`, `benches/`, `layout/` | rendered views, committed, each with a first line that names its generator |
 | `signoff/` | signoff configurations, the locked limits files and the pending list |
 | `doc/` | the design notes (`doc/ldo.md`, `doc/capmult.md`) and the design review table (`doc/design_review.rst`) |

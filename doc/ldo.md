@@ -27,7 +27,7 @@ the testbenches from it.
 | M14, M9, M11 | IBIAS diode, the tail (2 x IBIAS) and the buffer's static sink (2 x IBIAS) |
 | M1, M2 | nfet_01v8_lvt input pair, VREF and FB |
 | M3/M7, M4/M8 | pfet_01v8_lvt diodes and their Kx mirrors; Cc from VOUT to n2 (M3), Cc2 from n1 to nb (M4) |
-| Cb | MiM from nb to VIN, which lowers the Cc2 multiplier's pole |
+| Cb | MiM from nb to VSS, which lowers the Cc2 multiplier's pole |
 | M5/M6, M5C/M6C | the nfet mirror that folds M7's current onto n1, cascoded, both cascode gates at VREF |
 | M10 | native nfet_03v3_nvt follower, gate n1, source ng |
 | M12, M15, M13, M16 | the dynamic bias: M12 senses the pass current (gate ng, 1/100 of Mp), M15 takes it, M13 sinks a copy from ng through M16, which limits it |
@@ -35,6 +35,8 @@ the testbenches from it.
 | Mp | pfet_01v8_lvt pass device, L 1 um, fingers of 10 um |
 | Rf1, Rf2 | res_xhigh_po divider, 4 and 6 equal segments |
 | MEN1 to MEN5, MEI1, MEI2 | enable switches and the EN inverter |
+| Rs, Cs, Csv | the soft start's timing: 19.9 Mohm of res_xhigh_po from EN to vc, and 4.9 pF from vc to each of VSS and VIN |
+| MSW, Rd, MSI | the soft start's injector: MSI (pfet_01v8_lvt) drives current into FB through Rd (118 kohm) while vc is low, and MSW, gated by ENB, cuts its supply while EN is low |
 
 Note that the amplifier, the buffer and the pass device differ from the first plan in six places, each
 for a reason that a single-device run or a simulation showed:
@@ -59,7 +61,10 @@ for a reason that a single-device run or a simulation showed:
   closed-loop pair, where the real part of eq. (2)'s Ceq damps it. A 3.25 pF Cb already held the phase
   margin, but the output still rang after a small load step (see the attempts below), so the sizing now
   chooses Cb for the least damping of the closed loop too. Cb carries no DC current, so Iq, dropout and
-  line regulation do not change, but it slows nb at start-up (design review case R6-1).
+  line regulation do not change, but it slows nb at start-up (design review case R6-1). Its far plate is
+  VSS. Returned to VIN it carries nb up with a VIN ramp, M4 and M8 see no VSG, and VOUT follows VIN (R7-1).
+  In the loop both plates are AC ground. With this change and the soft start together the phase margin rows
+  moved by under 0.03 deg (the signoff runs of commits b2cfb98 and 5d96446).
 - The divider draws about 3.9 uA at the worst corner instead of 1.2 to 1.7 uA, because the wider pass
   device leaks 1.68 uA there and the divider must take at least twice that.
 
@@ -138,6 +143,7 @@ source and 1 uF with 10 mohm.
 | load_step | 10 uA to 5 mA at 20 us and back at 220 us, 1 us edges, 200 us windows | undershoot_mv, overshoot_mv, settle_us (1 % band about VOUT at the end of the window) |
 | loop_sweep | 15 LDOs at the loads of the sweep with the Tian probe at VSNS, and 15 with a second probe in the pass gate lead; the post script predicts the least PM at VSNS for the run's own conditions | pm_min_deg, pm_min_load_ua, pm_min_pred_deg, pm_min_err_deg, pm_gate_min_deg, and PM, gain margin and crossings at every load of both probes |
 | ringing | LDOs at 10 uA, at every load where some corner's predicted damping is least (143, 224 and 349 uA) and at 5 mA; each load steps up by 10 % with a 1 us edge, and VOUT is kept for 600 us at a 200 ns step | ringing_max (the worst load), and each load's ratio and first extremum |
+| startup | six LDOs, each at 10 uA and 5 mA as a resistor: EN steps at 20 us from the EN-low operating point with VIN at {vdd}, EN steps with VIN a 10 uF store charged to {vdd} and fed by 20 uA, and VIN ramps from 0 to {vdd} in 100 us from 20 us with EN tied to VIN; each window is 1 ms at a 1 us step, and each settled value is an operating point with EN high at the window's final VIN and load | overshoot_mv and settle_us (the worst event and load), iin_peak_ma, vin_sag_mv (store at 10 uA), vin_sag_heavy_mv, and each event's overshoot and settling |
 
 The probe in the pass gate lead cuts both the main loop and the loop through Cc, which the probe at VSNS
 leaves closed. It needs its own copy of the LDO (`ldo_gate`, rendered from the same template), with the
@@ -165,23 +171,36 @@ stops with an error when a node of an LDO leaves -0.1 to 2.0 V, or when FB of a 
 above regulation on the pass device's off current, so only its node range is checked. Note that signoff runs ngspice in HSPICE mode, where a dc sweep
 solves every point afresh, so the line and dropout decks step VIN one Newton solve at a time.
 
+The start-up testbench differs from the others. Its loads are resistors, so that a disabled output stays
+at or above 0 V, and each store is held at {vdd} by a switch that opens at 5 us, before EN rises. Every
+node of every LDO starts from a nodeset at its value with EN low (0 V for the unpowered ramp), because
+the transient begins with an operating point there. After the window, each source is set to the window's
+final VIN with EN high, and the operating point is stepped in gmin from the window's last state, then in
+the sources should gmin land in a false solution. Its VOUT is the settled value (`settled_TAG_v`), never
+VOUT at the end of the window, and VOUT outside 1 % of it at the window's end fails the run. During the
+window the nodes may range from -0.5 to 2.5 V, because a fast start lifts n2 above VIN through Cc.
+
 Each measure is checked on a network of known answer (`tests/test_loop_measure.py`,
 `tests/test_step_measure.py`, `tests/test_bench_measures.py`, `tests/test_post_loop.py`,
-`tests/test_ringing_measure.py`): Tian's return ratio on an ideal two-pole loop and on loops with three
+`tests/test_ringing_measure.py`, `tests/test_startup_measure.py`): Tian's return ratio on an ideal two-pole loop and on loops with three
 crossings, Iq and the output errors of the dc testbench around an ideal stand-in drawing a known current,
 line regulation from the end points with the worse load first and last, the dropout search on an ideal
 regulator and on one whose VOUT crosses the 1 % line twice, undershoot and overshoot on a network whose
 rising and falling edges differ, and the ringing ratio in ngspice on a series RLC and on an ideal two-pole
-loop at zeta 0.42 (0.234), 0.2 (0.527) and 1.5 (0), each with a 1 mV step on 1 V. The decks' own stops are
+loop at zeta 0.42 (0.234), 0.2 (0.527) and 1.5 (0), each with a 1 mV step on 1 V, and the start-up
+measure in ngspice on an RC of 99 us that decays from above (settling to tau ln(excess / band) within
+20 ns), rises from below (overshoot 0) or dips below the band and returns (the last exit, not the first
+entry). The store's sag at 10 uA and VIN 1.8 V is 98 to 101 mV, against 100 mV for 1 uF charged to 1 V from
+10 uF, except 84 mV at ff 85 C, where the disabled pass device's leakage has already lifted VOUT to 0.16 V. The decks' own stops are
 tested at FB 49 and 51 mV from VREF and at a node just inside and just outside -0.1 to 2.0 V, and the
 load-step and ringing decks stop when the LDO leaves regulation anywhere in the window.
 
 ### Resolution
 
 Each step below moves its figure by less than a tenth of its margin against a run at half the step. No
-coarser step was tried. The figures at the step come from `signoff run signoff/ldo.toml` on commit b2cfb98,
-and those at half the step from `signoff sim signoff/ldo.toml BENCH --schematic` at the same point, on a
-copy of that commit with the step halved in `arimul/render.py`.
+coarser step was tried. The figures at the step come from `signoff run signoff/ldo.toml` on commit b2cfb98
+(on commit 5d96446 for startup), and those at half the step from `signoff sim signoff/ldo.toml BENCH
+--schematic` at the same point, on a copy of that commit with the step halved in `arimul/render.py`.
 
 | testbench | step | where | figure at the step | at half the step | tenth of the margin |
 |---|---|---|---|---|---|
@@ -190,6 +209,7 @@ copy of that commit with the step halved in `arimul/render.py`.
 | dropout | 10 mV | ss 85 C | 151.58 mV | 151.53 mV | 4.8 mV |
 | line | 50 mV | ss -40 C | 4.8337 mV/V | 4.8333 mV/V | 0.017 mV/V |
 | loop_sweep | 20 points a decade | ff -40 C, VIN 1.2 V | 67.229 deg | 67.233 deg | 2.2 deg |
+| startup | 1 us | ss 85 C, VIN 1.8 V | 474.46 us | 474.22 us | 2.6 us |
 
 Against the finer steps of the `.ci/run` of commit 1fb09aa (2 mV, 10 mV, 50 ns and 40 points a decade),
 no point of these rows moved by more than 0.76 mV of dropout (ff 27 C), 0.05 mV of undershoot, 0.021 mV/V
@@ -200,25 +220,32 @@ pm_light_err and the 40 accuracy samples within 1e-5 of their units.
 
 ### Run time
 
-On two cores (`taskset -c 0,1 .ci/run` on a clean clone of commit b2cfb98) CI took 1,022 s: venv 11 s, lut
-107 s, size 232 s, pytest 129 s, signoff-capmult 8 s and signoff-ldo 534 s, of which the two faults took
-40 s. signoff's per-run logs of that run give the CPU time of each testbench over all its runs:
+On two cores (`taskset -c 0,1 .ci/run` on a clean clone of commit 5d96446) CI took 1,784 s: venv 10 s, lut
+102 s, size 230 s, pytest 154 s, signoff-capmult 8 s and signoff-ldo 1,278 s, of which the two faults took
+57 s. signoff's per-run logs of that run give the CPU time of each testbench over all its runs:
 
-| testbench | runs | CPU time |
-|---|---|---|
-| loop_sweep | 27 | 520 s |
-| ringing | 27 | 283 s |
-| dc | 58 (18 and 40 mismatch samples) | 54 s |
-| dropout | 9 | 38 s |
-| loop | 27 | 32 s |
-| load_step | 18 | 30 s |
-| line | 9 | 15 s |
+| testbench | runs | CPU time | at commit b2cfb98 |
+|---|---|---|---|
+| loop_sweep | 27 | 1,027 s | 520 s |
+| ringing | 27 | 621 s | 283 s |
+| startup | 27 | 425 s | |
+| dc | 58 (18 and 40 mismatch samples) | 111 s | 54 s |
+| load_step | 18 | 60 s | 30 s |
+| dropout | 9 | 48 s | 38 s |
+| loop | 27 | 33 s | 32 s |
+| line | 9 | 21 s | 15 s |
+
+The soft start adds 27 res_xhigh_po segments and three nodes to each copy of the LDO, so every deck with many
+copies grew. One loop_sweep run at ss 85 C, VIN 1.2 V took 39.0 s on one idle core against 23.7 s for commit
+1a64e8d (`signoff sim signoff/ldo.toml loop_sweep --schematic -j 1`). One start-up run, six LDOs over 1 ms,
+took 21.0 s (ff 85 C, VIN 1.8 V) and 21.8 s (ss -40 C, VIN 1.2 V) on one core before its rows were written.
 
 ## Results on the schematic
 
-From `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit b2cfb98 (2026-12-23, on two
-cores), on the schematic, since the LDO is not drawn yet. Every binding row except area and the start-up
-rows, whose testbench is not built yet, is met at every corner.
+From `signoff run signoff/ldo.toml` on commit 5d96446 (2026-12-23), on the schematic, since the LDO is not
+drawn yet. Every binding row except area is met at every corner. The start-up rows are met at every
+point at VIN 1.8 V, and at VIN 1.2 and 1.4 V by every event but the store event at 5 mA, which empties the
+store (see Start-up below).
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -233,18 +260,104 @@ rows, whose testbench is not built yet, is met at every corner.
 | dropout | 152 mV | ss 85 C | 200 mV |
 | undershoot | 18.3 mV | ss 85 C, VIN 1.2 V | 50 mV |
 | line_reg | 4.83 mV/V | ss -40 C, 5 mA | 5 mV/V |
-| noload_vout (stretch) | 0.58 % | ff 85 C, VIN 1.8 V | 3 % |
-| accuracy (stretch) | 2.56 % | tt, sample 24 of 40 | 2 %, missed by 3 samples |
+| startup_overshoot | 0.2 mV | ff -40 C, VIN 1.8 V, store event, 5 mA | 50 mV; no figure at VIN 1.2 and 1.4 V |
+| startup_settle | 474 us | ss 85 C, VIN 1.8 V, EN step, 10 uA | 500 us; no figure at VIN 1.2 and 1.4 V |
+| noload_vout (stretch) | 0.47 % | ff 85 C, VIN 1.8 V | 3 % |
+| accuracy (stretch) | 2.26 % | tt, sample 26 of 40 | 2 %, missed by 4 samples |
 | pm_gate (own, stretch) | 37.9 deg | ss 27 C, VIN 1.5 V, 5 mA | 45 deg, missed in 20 of 27 runs |
 
 Line regulation is met by 3 %. The least PM over the sweep lies at 92 uA, inside the load range, as the
 model predicts. The ringing is least damped at the loads of some hundred uA, where the model puts the
 least-damped pair too, and at 5 mA it is at most 0.15. The probe in the pass gate lead reads 45 deg or
 more up to about 2 mA and 37.9 to 50.3 deg at 5 mA, so the loop through Cc keeps less margin than the
-main loop. Of the planted faults, pass_half_width is caught by dropout (254.8 mV). cc2_tenth raises the
+main loop. Of the planted faults, pass_half_width is caught by dropout (255.3 mV). cc2_tenth raises the
 phase margin, as the model predicts, so it stays a listed miss. With the fault's patch applied to a copy of
 commit b2cfb98, `signoff sim signoff/ldo.toml ringing --schematic` reads over 0.233 at 10 of the 27
 points, and 1.60 at ss 85 C, VIN 1.2 V and 5 mA, so the ringing row would see it.
+
+## Start-up
+
+The soft start holds the loop in regulation from the moment EN rises. MSI drives a current into FB, which the
+loop balances by holding VOUT at 1.0 V minus that current times Rf1, and the current dies away as vc charges
+from EN through Rs (about 240 us). VOUT rises as the current falls, and it comes up from below, because at 10
+uA only the load and the divider could pull an overshoot back (about 13 mV/ms). Where the current at the
+release is smaller than 1.0 V / Rf1, as at VIN 1.2 and 1.4 V and at -40 C, VOUT first steps to 0.1 to 0.7 V
+within 30 us of EN and then follows the current. Rd limits MSI's current at VIN 1.8 V and makes it follow vc
+more nearly linearly. Without it the design review found VOUT's whole ramp within about 0.2 V of vc (R8-1).
+
+When EN is low, MSW cuts MSI's supply and Rs discharges vc into EN, so the soft start draws no current while
+the LDO is off. Csv couples half of a fast VIN rise into vc, so a VIN step restarts only a little of the ramp.
+A 1.2 to 1.8 V step in 1 us leaves vc 0.3 V below VIN, MSI puts up to 0.37 uA into FB, and at ff 85 C and 5 mA
+VOUT falls 31 mV below its level about 34 us after the step (a scratch deck on the netlist of commit 5d96446,
+and the attempts below for the capacitor's split). There is no reset switch, so a short EN low restarts the
+amplifier but only a little of the ramp (R8-3).
+
+The soft start draws no current once vc has reached EN, and it adds about 4,800 um2 of MiM and 19.9 Mohm of
+res_xhigh_po. Against commit b2cfb98, Iq (8.24 uA), dropout, line regulation, undershoot and ringing moved by
+under 0.1 %. MSI's off current into FB (8.7 nA at ff 85 C, VIN 1.8 V, no load) lowers VOUT by about 1 mV
+there, so the no-load error fell from 0.58 to 0.47 %. The accuracy samples moved as well (2.26 % against 2.56
+%). MSI's off current at tt 27 C (0.13 nA in sample 26) moves VOUT by under 0.02 mV, so the likely cause is
+that the mismatch draws now also cover the soft start's devices, which was not traced.
+
+| event | load | VIN 1.8 V: overshoot, settling | VIN 1.2 and 1.4 V: overshoot, settling |
+|---|---|---|---|
+| EN step, VIN ideal | 10 uA | 0 mV, 230 to 474 us | 0 mV, 167 to 405 us |
+| EN step, VIN ideal | 5 mA | 0 mV, 227 to 466 us | 0 mV, 164 to 397 us |
+| EN step, VIN a 10 uF store | 10 uA | 0.002 mV, 222 to 460 us | 0.002 mV, 158 to 390 us |
+| EN step, VIN a 10 uF store | 5 mA | 0.2 mV, 211 to 427 us | no figure: the store empties |
+| VIN ramp, EN tied to VIN | 10 uA | 0 mV, 182 to 352 us | 0 mV, 143 to 297 us |
+| VIN ramp, EN tied to VIN | 5 mA | 0 mV, 179 to 344 us | 0 mV, 140 to 283 us |
+
+The figures are the least and greatest over the corners and temperatures, from `signoff run signoff/ldo.toml`
+on commit 5d96446 (each run's `post.log` prints every event). The longest settling is the EN step at ss 85 C,
+VIN 1.8 V, 10 uA (474 us against 500 us). The timing is slowest there because R and C are high and MSI's
+threshold is low, so its subthreshold tail lasts until vc is close to VIN.
+
+The store event at 5 mA cannot settle at VIN 1.2 or 1.4 V for any LDO. Charging 1 uF to 1 V takes 0.1 V from
+the 10 uF store, and 5 mA for the 1 ms window takes another 0.5 V, against 0.02 V from the 20 uA feed. From
+1.4 V the store falls below 1.15 V (dropout at 5 mA) about 0.3 ms after the release, and from 1.2 V at once,
+so VOUT follows VIN down and is still falling when the window ends (0.38 V against a settled value of 0.26 V
+at tt -40 C, VIN 1.2 V). That run fails, as the testbench must, so the rows stand in `signoff/pending` for
+those 18 points. At VIN 1.8 V the store ends near 1.3 V and VOUT settles.
+
+VOUT does not rise smoothly at VIN 1.8 V. After the pass device has turned off, the static sink (0.6 uA)
+lowers ng across the 17 pF of the pass gate only slowly, and once the pass device conducts, the dynamic sink
+pulls ng down faster. The current then overshoots the need, VOUT steps up by 0.1 to 0.4 V, and the loop turns
+the pass device off again. VOUT comes up in a few such steps, never above its target, but the input current
+peaks at 117 mA (ff -40 C, VIN 1.8 V) for a few us a step. At VIN 1.2 V the peak is about 20 mA. The store at
+10 uA sags by 98 to 101 mV at VIN 1.8 V (84 mV at ff 85 C, where VOUT already sits at 0.16 V with EN low),
+which the start-up block's hysteresis must exceed by 50 mV.
+
+A 0.5 us EN low at 5 mA, after the LDO has settled, dips VOUT by 21 to 44 mV and lifts it by up to 20 mV as
+the amplifier restarts (ss -40 C, VIN 1.2 V; ff 85 C and tt -40 C, VIN 1.8 V). At 10 uA the dip is under 4 mV.
+A 50 us EN low lets the 5 mA load discharge 1 uF by about 240 mV, and the partial soft start that follows
+peaks 53 mV above the settled VOUT (tt -40 C, VIN 1.8 V). No row covers EN pulses. These come from scratch
+decks on the netlist of commit 5d96446 that start the LDO, wait 780 us and pulse EN.
+
+### Attempts at the start-up
+
+The first attempts ran on scratch decks of the same six events with the settled value taken as VOUT at the
+end of the window, on the netlist of commit 1a64e8d with the changes shown (2026-12-23). The later ones
+ran the start-up testbench in copies of the project with the sizing changed.
+
+| attempt | change | result |
+|---|---|---|
+| none | Cb to VIN, as committed before | EN step 1.53 V peak at 10 uA (ss -40 C, VIN 1.8 V), VIN ramp 1.72 V |
+| Cb to VSS | only the plate | EN step 1.53 V, VIN ramp 1.030 V at 10 uA (ff -40 C, VIN 1.8 V) |
+| reference ramp | an RC of 8 Mohm and 4.9 pF on M1's gate, reset while EN is low | EN step 1.48 V (ss -40 C, VIN 1.8 V): the nfet pair carries no current until the ramp reaches about 0.45 V, so VOUT catches up from 0 in one step with nb still high |
+| ramp on both inputs | as above, with a third input on FB's side at VREF minus the ramp | EN step 1.38 V: at 0.3 V on both inputs the pair is off |
+| current into FB | an RC of 16 Mohm and 9.7 pF from EN, pfet_01v8 W 2 L 2 um | no overshoot at VIN 1.8 V, but VOUT reaches 1.071 V at ss -40 C, VIN 1.2 V, where the injector is too weak |
+| lvt injector | pfet_01v8_lvt W 2 L 2 um, 16 Mohm and 9.7 pF, or 24 Mohm and 12.8 pF | 16 Mohm: settling up to 350 us, but the store event at 10 uA 11 mV over the window's end value (ss -40 C, VIN 1.2 V); 24 Mohm: no overshoot at six points, settling up to 628 us |
+| half the capacitor to VIN | 4.9 pF to VSS and 4.9 pF to VIN, 20 Mohm | a 1.2 to 1.8 V step in 1 us at 5 mA dips VOUT by 12 mV (ff 85 C) against 115 mV with all of it to VSS |
+| Cb to VIN with the soft start | the plate back to VIN | the VIN ramp overshoots the window's end value by up to 671 mV (ss -40 C, VIN 1.8 V, 5 mA), so Cb stays at VSS |
+| committed | Rd 118 kohm, MSI W 4 L 1 um, no reset switch, 19.9 Mohm | every point but the store at 5 mA and VIN 1.2 or 1.4 V, settling at most 474 us |
+| weaker injector | MSI W 1 L 2 um, Rd 60 kohm | store at 10 uA overshoots 18 mV at ss -40 C, VIN 1.2 V, and settles in 759 us |
+| longer injector | MSI W 2 L 4 um, no Rd | the same store event 14 mV, 428 us |
+| shorter timing | Rs 22 segments (16.2 Mohm) | the store event at ss -40 C, VIN 1.8 V is still 54 mV high after 1 ms |
+
+The last three ran the start-up testbench at tt, ss and five crossings. Each misses a locked point that the
+committed sizing meets, so the margin at ss 85 C (26 us) was not bought with a faster ramp. The design
+review of the soft start is R8-1 to R8-9 in `doc/design_review.rst`.
 
 ## Crossings outside the specification's corners
 
@@ -269,6 +382,16 @@ the seed float VOUT up on the fast pass device's off current, the 500 us ramp do
 and the Newton solve from there fails. One load step at sf, R and C high, 27 C, VIN 1.2 V stopped on an
 overflow. The sizing checks its headroom and the buffer at tt, ss and ff only, so these misses stay
 listed in `signoff/pending` until it covers sf and fs.
+
+The start-up testbench ran at the same crossings and at tt, at -40 and 85 C and VIN 1.2 and 1.8 V, from a
+copy of `signoff/crossings/ldo.toml` that keeps only its startup bench and rows (`signoff run ... --only
+spec` on commit 5d96446). Where the pfet's threshold is low and R and C are high, the injector's tail is
+long: the EN step at 10 uA settles in 576 and 700 us at ff, R and C high, 85 C, in 825 us at fs, R and C
+high, and in 537 us at fs, R and C low (85 C, VIN 1.2 V), and at fs 85 C, VIN 1.8 V VOUT is still outside
+the band after 1 ms. At sf, -40 C, VIN 1.2 V the EN step at 10 uA overshoots by 19 mV and settles in
+830 us with R and C low, and is still 18 mV high after 1 ms with R and C high. Every other event meets
+both rows there, but for the store at 5 mA and VIN 1.2 V, which empties as at the locked corners. These stand in `signoff/pending` (`arimul:crossings:startup_hot`,
+`arimul:crossings:startup_cold`).
 
 ## Attempts at the phase margin and the ringing
 

@@ -39,6 +39,18 @@ def _env(name, kind=str):
         raise InputError("environment", name, f"not a {kind.__name__}: {raw!r}") from None
 
 
+
+def _run_prints(names):
+    """The run folder $SIGNOFF_DIR and the deck's prints of names in its run.log. A missing log or print is an
+    error."""
+    run_dir = Path(_env("SIGNOFF_DIR"))
+    log = run_dir / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as e:
+        raise SimulationError(f"{log}: cannot be read: {e.strerror}") from None
+    return run_dir, parse_prints(text, names, source=str(log))
+
 def corner_rc(limits_path, corner):
     """The res and cap corners ('nom', 'high', 'low') of a named corner in the included limits file."""
     try:
@@ -80,13 +92,8 @@ def ceq(args):
     """Read the deck's prints in $SIGNOFF_DIR/run.log, predict them for the run's own conditions and print
     the errors as `name = value`. Missing or garbled output, environment or input exits non-zero."""
     # Read the run's prints
-    run_dir = Path(_env("SIGNOFF_DIR"))
+    run_dir, measured = _run_prints(CEQ_PRINTS)
     log = run_dir / "run.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as e:
-        raise SimulationError(f"{log}: cannot be read: {e.strerror}") from None
-    measured = parse_prints(text, CEQ_PRINTS, source=str(log))
     for name, value in measured.items():
         if not value > 0:
             raise SimulationError(f"{log}: {name} = {value}: not positive")
@@ -249,14 +256,8 @@ def startup(args):
     from the waveforms in $SIGNOFF_DIR and the settled values in its run.log, and print each tag's figures and
     the greatest as `name = value`."""
     # Read the settled values
-    run_dir = Path(_env("SIGNOFF_DIR"))
+    run_dir, settled = _run_prints([f"settled_{tag}_v" for tag in startupmod.TAGS])
     bench = render.BENCHES["startup.sp.j2"]
-    log = run_dir / "run.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as e:
-        raise SimulationError(f"{log}: cannot be read: {e.strerror}") from None
-    settled = parse_prints(text, [f"settled_{tag}_v" for tag in startupmod.TAGS], source=str(log))
 
     span = (bench["event_s"], bench["window_s"])
     figures = {}

@@ -53,6 +53,14 @@ def test_sweep_points_are_tagged_in_load_order():
     assert tuple(loads) == size.sweep_loads(spec)
 
 
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    """The views rendered afresh from the committed specification and sizing."""
+    folder = tmp_path_factory.mktemp("render")
+    render.render_all(ROOT / "specs/ldo.yaml", ROOT / "designs/ldo.sizing.yaml", folder)
+    return folder
+
+
 def subcircuit(text, name):
     """The .subckt line and the device lines of one subcircuit, without comments or blank lines."""
     lines = iter(text.splitlines())
@@ -71,13 +79,11 @@ def subcircuit(text, name):
     raise AssertionError(f"subcircuit {name} has no .ends")
 
 
-def test_gate_probed_copy_matches_the_netlist(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
+def test_gate_probed_copy_matches_the_netlist(rendered):
     print("render_all(): ldo_gate in benches/loop_sweep.sp is netlist/ldo.spice's ldo but for its name, "
           "the probe sources and Mp's gate")
-    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
-    ldo_head, ldo = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
-    gate_head, gate = subcircuit((tmp_path / "benches/loop_sweep.sp").read_text(), "ldo_gate")
+    ldo_head, ldo = subcircuit((rendered / "netlist/ldo.spice").read_text(), "ldo")
+    gate_head, gate = subcircuit((rendered / "benches/loop_sweep.sp").read_text(), "ldo_gate")
 
     # Compare the ports and the device lines
     assert gate_head[2:] == ldo_head[2:]
@@ -102,11 +108,9 @@ def test_ringing_limit_is_that_of_45_degrees():
     assert "min" not in row
 
 
-def test_startup_deck_sets_every_node_of_the_cell(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
+def test_startup_deck_sets_every_node_of_the_cell(rendered):
     print("render_all(): benches/startup.sp gives every net inside ldo a nodeset for each of its LDOs")
-    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
-    head, devices = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
+    head, devices = subcircuit((rendered / "netlist/ldo.spice").read_text(), "ldo")
 
     # Collect the inner nets: device terminals before the model name, less the ports
     ports = {p.lower() for p in head[2:]}
@@ -119,18 +123,16 @@ def test_startup_deck_sets_every_node_of_the_cell(tmp_path, monkeypatch):
     print(f"  {len(nets)} inner nets")
 
     # Check each LDO of the deck
-    deck = (tmp_path / "benches/startup.sp").read_text()
+    deck = (rendered / "benches/startup.sp").read_text()
     nodesets = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
     missing = sorted(f"x{tag}.{net}" for tag in startup.TAGS for net in nets
                      if f"v(x{tag}.{net})=" not in nodesets)
     assert not missing, f"no nodeset for {missing[:5]}"
 
 
-def test_every_device_line_has_one_size(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
+def test_every_device_line_has_one_size(rendered):
     print("render_all(): every device line of ldo carries each size parameter once")
-    render.render_all("specs/ldo.yaml", "designs/ldo.sizing.yaml", tmp_path)
-    _, devices = subcircuit((tmp_path / "netlist/ldo.spice").read_text(), "ldo")
+    _, devices = subcircuit((rendered / "netlist/ldo.spice").read_text(), "ldo")
     for line in devices:
         keys = [field.split("=")[0].upper() for field in line.split() if "=" in field]
         assert len(keys) == len(set(keys)), line

@@ -48,8 +48,8 @@ end
 {% macro newton_only() %}
 optran 1 0 0 0 1e-6 0
 {%- endmacro %}
-{# Set retry in the current transient plot when a node of an LDO ends out of range, the mark of a false
-   solution. An LDO off regulation there may be real (a fast pass device floats VOUT up at light load), and
+{# Set retry when a node of an LDO lies out of range at the index at of the current plot (the last point of a
+   transient unless given), the mark of a false solution. An LDO off regulation there may be real (a fast pass device floats VOUT up at light load), and
    check() judges it after the operating point. #}
 {% macro false_solution(tags, at="[length(time) - 1]") %}
 let retry = 0
@@ -127,8 +127,8 @@ end
 setplot $sweep_plot
 {%- endmacro %}
 {# Stop with an error unless FB of every loaded LDO is within regulation_v of VREF and every start node in
-   limits (node_range_v unless given), at every point or at points first to last. An LDO at no load may float above regulation
-   on the pass device's off current. #}
+   limits (node_range_v unless given), at every point or at points first to last. An LDO at no load may
+   float above regulation on the pass device's off current. #}
 {% macro check(tags, first=none, last=none, unloaded=[], limits=node_range_v) %}
 {% macro span(vector) %}{{ "[%s,%s]"|format(first, last if last is not none else "length(" ~ vector ~ ") - 1") if first is not none }}{% endmacro %}
 * Stop unless every LDO regulates

@@ -391,7 +391,7 @@ names its row in ``signoff/pending``.
      - None yet. The edge that the tile's storage capacitor and the start-up hand-over can make decides
        whether a row is needed.
      - A line-step testbench, with the start-up block's hand-over.
-     - Open. The figures are the reviewer's scratch runs (``arimul:review:line_step``).
+     - Open. The figures are the reviewer's scratch runs (``ldo:spec:line_step*``).
    * - R6-4
      - The ringing testbench stepped only 143 uA between the ends, the least-damped load at ss, but at ff 85 C,
        VIN 1.8 V the least-damped load is 349 uA, where the ratio is 0.152 against 0.072 at 143 uA.
@@ -613,7 +613,7 @@ names its row in ``signoff/pending``.
      - None in the layout yet; the straps are already 29 um of metal1 and metal2, under the MiM ceiling.
      - One run with ``parasitics = "rc"`` outside CI (dropout and line).
      - Line regulation 5.15 mV/V (ss -40 C) and 5.14 mV/V (ss 85 C), over the limit, dropout 159.1 mV (ss
-       85 C); listed in ``arimul:review:line_rc``.
+       85 C); listed in ``ldo:spec:line_reg_rc*`` and ``ldo:spec:dropout_rc*``.
    * - R9-4
      - The RC of ng's wiring: about 200 ohm of track and fingers against 17 pF of gate.
      - low

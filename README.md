@@ -12,7 +12,8 @@ test cell from specification to sign-off. The test cell is the core of the LDO's
 device, and `doc/capmult.md` describes it. `doc/ldo.md` describes the LDO as sized and drawn, its
 testbenches and their results after extraction. `signoff run signoff/ldo.toml` checks DRC, LVS and
 extraction of the drawn LDO and holds every row on the extracted netlist. It ends SIGNOFF OPEN, not PASS,
-because the start-up rows are not met at every point. Everything that is not built or not met yet is
+because the start-up rows are not met at every point and the rows on an extraction with wire resistance
+have no testbench yet. Everything that is not built or not met yet is
 listed, a row each, in `signoff/pending`.
 
 ## Set-up and use

@@ -17,7 +17,7 @@ the testbenches from it.
 | VOUT | pass device drain, top of the divider through VSNS |
 | VSNS | sense, tied to VOUT outside the block; the loop testbench breaks the loop here |
 | VREF | 0.6 V reference; it also biases the gates of the cascodes M5C and M6C, and draws no current |
-| IBIAS | bias current into the diode M14, 0.3 uA nominal |
+| IBIAS | bias current into the diode M14, 0.3 uA at tt. It must follow the process as the specification's corners do (0.24 uA at ss, 0.36 uA at ff), because a fixed 0.3 uA at ss, -40 C misses the line regulation limit |
 | EN | enable, active high at VIN level |
 
 ## Circuit
@@ -294,7 +294,9 @@ same margins to five digits on both netlists.
 From `signoff run signoff/ldo.toml` on the extracted netlist (the `.ci/run` of commit 69125b9, whose
 figures equal those of the run on its tree before the commit), with the schematic's figures from the run of
 commit 5d96446. DRC (the kit's KLayout deck and Magic) and LVS
-(82 devices, 7 ports) pass. Every binding row but the two start-up rows is met at every corner.
+(82 devices, 7 ports) pass. Every binding row but the two start-up rows is met at every corner. The rows
+dropout_rc and line_reg_rc, which hold dropout and line regulation on an extraction with wire resistance,
+have no testbench in signoff yet.
 
 | row | after extraction | where | on the schematic | limit |
 |---|---|---|---|---|
@@ -314,10 +316,11 @@ commit 5d96446. DRC (the kit's KLayout deck and Magic) and LVS
 | startup_settle | 495.5 us at VIN 1.8 V but one event | ss 85 C, EN step, 10 uA | 474 us | 500 us |
 | noload_vout (stretch) | 0.49 % | ff 85 C, VIN 1.8 V | 0.47 % | 3 % |
 | accuracy (stretch) | 1.57 % | tt, sample 24 of 40 | 2.26 % | 2 % |
-| pm_gate (own, stretch) | 37.9 deg | ss 27 C, VIN 1.5 V | 37.9 deg | 45 deg |
+| pm_gate (own, stretch) | missed, lower than on the schematic | | 37.9 deg (ss 27 C, VIN 1.5 V) | 45 deg |
 
 The model predicts the PM at both load ends within 1.5 deg of the extracted loop. The probe in the pass gate
-lead still runs on the schematic only. The accuracy row reads better than on the schematic because the
+lead runs on a schematic copy of the LDO inside the loop_sweep testbench, so signoff's figure for pm_gate is
+the schematic's in the extracted run too. The accuracy row reads better than on the schematic because the
 merged netlist carries mult, so a device of m units gets the mismatch of m units; the rendered netlist's
 m alone gives a multi-unit device the mismatch of one unit.
 
